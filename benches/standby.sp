@@ -1,0 +1,57 @@
+Intapt standby: enabled quiescent current with the clock gated
+* ============================================================================
+* standby.sp  EN high, VOUT held above target, no switching
+* ============================================================================
+* The logic runs as kit transistors, so its leakage and the clock pin's
+* toggling are counted. Quiescent current sums the VIN, VDD, IBIAS and FB pin
+* currents over a 2 us window after the wake-up (EN at 0.2 us, 4 us count).
+
+.include ../cells/intapt.sp
+.include ../build/logic/pfm_logic_gates.sp
+.include board.sp
+
+* supplies and references
+Vsup_in  sup_in   0 {vin}
+Vsup_dd  sup_dd   0 {vdd}
+Vref1    ref1_src 0 0.5
+Vref2    ref2_src 0 0.4
+Ven      en_src   0 PULSE(0 {vdd} 0.2u 1n 1n 1 2)
+Vclk     clk_src  0 PULSE(0 {vdd} 0 1n 1n 14.625n 31.25n)
+
+Xdut vin vdd 0 pgnd lx fb vref1 vref2 ibias en clk intapt
+
+* output held at 1.60 V
+Vhold    hold 0 1.6
+Rhold    hold vout 0.01
+
+* Gear integration: trapezoidal stalls in the ss corners' idle stretches.
+* chgtol 1e-13 takes half the time points for the same figures (start at tt:
+* peak current within 0.7 mA, dead time within 0.02 ns of chgtol 1e-14).
+.options method=gear chgtol=1e-13
+* KLU: the kit cells of the logic make a 9600-equation matrix, which KLU
+* factors three times faster than the default solver
+.options klu
+
+.control
+set num_threads=1
+save v(xdut.set) v(xdut.pk) v(xdut.zc) v(xdut.boost) v(xdut.pg) v(xdut.ng)
++ i(vpin_in) i(vpin_dd) i(vpin_ib) i(vpin_fb) v(vin) v(en)
+tran 1n 7u 0 5n
+let iq = i(vpin_in) + i(vpin_dd) + i(vpin_ib) + i(vpin_fb)
+meas tran iq_avg AVG iq FROM=5u TO=7u
+meas tran boost_max MAX v(xdut.boost) FROM=5u TO=7u
+meas tran pg_min MIN v(xdut.pg) FROM=5u TO=7u
+meas tran ng_max MAX v(xdut.ng) FROM=5u TO=7u
+meas tran set_v AVG v(xdut.set) FROM=5u TO=7u
+meas tran pk_v AVG v(xdut.pk) FROM=5u TO=7u
+meas tran zc_v AVG v(xdut.zc) FROM=5u TO=7u
+let iq_ua = iq_avg * 1e6
+echo "iq_ua = $&iq_ua"
+echo "set_v = $&set_v"
+echo "pk_v = $&pk_v"
+echo "zc_v = $&zc_v"
+echo "boost_max_v = $&boost_max"
+echo "pg_min_v = $&pg_min"
+echo "ng_max_v = $&ng_max"
+.endc
+.end

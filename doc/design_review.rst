@@ -1,0 +1,138 @@
+=============================
+Intapt design review findings
+=============================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no
+part in it and read only the requirements and the plan. Each finding below
+has a failing case worked from the plan's own numbers. The second table keeps
+the cases of a later reading of the plan. The last column names the bench and
+figure, or the test, of this project that covers each one; a cover that is not
+built yet is on the pending list (``signoff/pending``).
+
+2. Findings of the plan review
+==============================
+
+The table below gives each finding, its failing case, its severity and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Peak current falls below 200 mA at ss_hot: R_S x1.177 turns a 215 mA
+       threshold into 183 mA, plus 20 mA of slope x delay and a 3% ratio error.
+     - Blocks ipk
+     - Threshold term aimed at 223 mA at tt; replica inside the switch array;
+       pk-path delay 12 to 25 ns at every corner.
+     - ``start.ipk_ma`` at every corner and in the mismatch run;
+       ``blk_pkdet`` prints the threshold and the delay apart at 0.60, 0.88
+       and 1.52 mA/ns.
+   * - R2
+     - The NMOS-to-PMOS dead time is 125 to 166 ns, or absent, when the next
+       on-phase waits for a clock edge after ZC.
+     - Blocks deadtime_np
+     - With set still asserted at ZC the logic drops NON and raises PON in one
+       unclocked step; np is measured at direct hand-overs only, and the
+       measurement fails with fewer than three.
+     - ``start.deadtime_np_ns`` at every edge; tests
+       ``test_deadtime_skips_idle_gap`` and ``test_deadtime_both_orders``;
+       the logic bench case with set held across ZC is pending.
+   * - R3
+     - The efficiency window sits in the recovery from the wake-up droop: the
+       output capacitor gains 0.13 to 0.27 uJ and tt reads 81 % for a true
+       87.5 %.
+     - Blocks efficiency
+     - A bench source holds VOUT at 1.500 V until the wake-up is done; window
+       of 20 whole pulses from the first pulse after an idle gap; efficiency
+       refused when the stored energy moves more than 0.5 % of the load
+       energy.
+     - ``loop.estored_pct`` beside ``loop.efficiency_pct``; test
+       ``test_efficiency_fails_on_10mv_drift``.
+   * - R4
+     - A halved NMOS array fails no binding row, and faults on the loop bench
+       would rerun 5 x 6 CPU-minutes.
+     - Blocks faults and CI time
+     - Faults aimed at short benches (R_S at half length on ``start``; a
+       floating comparator output on ``pdown``/``standby``; a cut via in the
+       drawn driver; a shortened blanking count on the logic bench).
+     - Pending: the faults come with the parts they test.
+   * - R5
+     - The model's wake-up from 0 V takes 255 to 276 us at ss_hot against
+       300 us when the gaps between pulses are counted.
+     - Degrades model_wakeup
+     - Direct hand-over removes the gaps; ss_hot peak kept above 210 mA.
+     - Pending: the model bench prints ``t_settle_us``.
+   * - R6
+     - The clock pin and clock gate draw 1.1 to 1.2 uA with the clock gated
+       or EN low, missing from the quiescent budgets.
+     - Degrades standby and powerdown
+     - EN blocks CLK at the first cell of the logic; a budget line for the
+       clock pin.
+     - ``standby.iq_ua`` and ``pdown.ioff_ua`` with the logic as kit
+       transistors.
+   * - R7
+     - With VDD absent a cross-coupled level shifter can hold the PMOS on.
+     - Breaks "switches off with EN low"
+     - Each go gate of the driver has a VDD-gated foot and a weak pull to its
+       off level.
+     - ``pdown.vgs_on_max_v`` in both phases; ``blk_drv_novdd``.
+   * - R8
+     - Disabled comparators leave SET, PK and ZC floating into the logic's
+       input cells.
+     - Blocks standby and powerdown
+     - Every comparator drives its output to VSS while disabled; the clock
+       gate's enable is qualified with EN.
+     - ``standby`` and ``pdown`` print ``set_v``, ``pk_v``, ``zc_v``, held by
+       project rows at 0.16 V.
+   * - R9
+     - With EN low the IBIAS pin floats up against the 1 uA source.
+     - Overstress and a flattered figure
+     - ACT low sinks IBIAS to VSS through a small NMOS; quiescent figures
+       count the IBIAS pin.
+     - ``pdown.ibias_peak_v`` (row ``ibias_pin_disabled``);
+       ``start.nb_overshoot_mv``.
+   * - R10
+     - A 1 us comparator turns single pulses into bursts of four.
+     - Degrades ripple
+     - fbcmp delay at most 0.3 us for a 1 mV step, with BOOST raising its
+       bias while the clock runs.
+     - ``blk_fbcmp`` (``t_fall_1mv_us``, ``t_rise_1mv_us``, ``ramp_lag_mv``);
+       ``loop.pulses_per_set`` and ``loop.ripple_mv``.
+
+3. Cases of the second reading
+==============================
+
+Two cases came from a second reading of the plan and the specification. Both
+held for the plan; the table gives what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The level shifters are only run with VDD and VIN moving together;
+       VDD 1.62 V with VIN 3.6 V at the slow process is their worst case.
+     - Blocks dead time, switch off
+     - Shifter input NMOS sized for that case (W10 L0.5 against a W0.75 L1
+       latch PMOS).
+     - ``blk_drv_lv`` at every corner, rows ``drv_lv_deadtime_pn``,
+       ``drv_lv_deadtime_np`` and their maxima, ``drv_lv_delay``.
+   * - S2
+     - At VOUT 0.1 V the slope near the peak is 1.52 mA/ns at ff_cold, so
+       the peak reaches about 306 mA; the start bench only sees VOUT 1.45 V.
+     - Blocks ipk
+     - pk-path delay kept short and flat (14 to 19 ns at 1.52 mA/ns).
+     - ``blk_pkdet.pk_peak_ma_152`` at every corner, row ``ipk_low_vout``.

@@ -1,0 +1,195 @@
+// ============================================================================
+// pfm_ctrl.sv  peak-current PFM sequencer with gated clock
+// ============================================================================
+`timescale 1ns / 1ps
+
+module pfm_ctrl (
+    input  logic en,
+    input  logic clk,
+    input  logic set,
+    input  logic pk,
+    input  logic zc,
+    output logic act,
+    output logic boost,
+    output logic pon,
+    output logic non,
+    output logic pken,
+    output logic zcen
+);
+
+    localparam logic [6:0] WAKE_LAST = 7'd127;   // 128 cycles, 4 us
+    localparam logic [5:0] ON_LAST   = 6'd63;    // 2 us on-time watchdog
+    localparam logic [8:0] OFF_LAST  = 9'd511;   // 16 us off-phase watchdog
+
+    // ------------------------------------------------------------------------
+    // Clock pin and clock gate
+    // ------------------------------------------------------------------------
+    // EN blocks CLK at the very first cell, so a running 32 MHz clock costs
+    // only this gate's input while the macro is off.
+    logic clk_pin, gclk, clk_enable;
+
+    sky130_fd_sc_hd__and2_1 u_clk_pin (
+        .A (clk),
+        .B (en),
+        .X (clk_pin)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 u_clk_gate (
+        .CLK  (clk_pin),
+        .GATE (clk_enable),
+        .GCLK (gclk)
+    );
+
+    // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+    logic rst_meta, rst_n;
+
+    always_ff @(posedge gclk or negedge en)
+        if (!en) begin
+            rst_meta <= 1'b0;
+            rst_n    <= 1'b0;
+        end else begin
+            rst_meta <= 1'b1;
+            rst_n    <= rst_meta;
+        end
+
+    assign act = rst_n;
+
+    // ------------------------------------------------------------------------
+    // Wake-up counter
+    // ------------------------------------------------------------------------
+    logic [6:0] wake_count;
+    logic       ready;
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
+            wake_count <= '0;
+            ready      <= 1'b0;
+        end else if (!ready) begin
+            wake_count <= wake_count + 7'd1;
+            ready      <= (wake_count == WAKE_LAST);
+        end
+
+    // ------------------------------------------------------------------------
+    // Set synchroniser
+    // ------------------------------------------------------------------------
+    logic set_meta, set_sync;
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
+            set_meta <= 1'b0;
+            set_sync <= 1'b0;
+        end else begin
+            set_meta <= set;
+            set_sync <= set_meta;
+        end
+
+    // ------------------------------------------------------------------------
+    // Phase state
+    // ------------------------------------------------------------------------
+    // The on- and off-phase flops change on the clock only when a pulse
+    // starts from idle. The peak and zero-current hand-overs act on their
+    // asynchronous set and clear pins, so no clock edge sits between PK or ZC
+    // and the driver.
+    logic on_phase, off_phase;
+    logic [2:0] on_seen, off_seen;
+    logic pk_armed, zc_armed, on_timeout, off_timeout;
+    logic pk_fire, zc_fire, direct, start;
+    logic on_clear, off_clear;
+
+    assign pk_armed  = &on_seen;
+    assign zc_armed  = &off_seen;
+    assign pk_fire   = (pk & pk_armed) | on_timeout;
+    assign zc_fire   = (zc & zc_armed) | off_timeout;
+    assign direct    = zc & zc_armed & set_sync;
+    assign on_clear  = ~rst_n | pk_fire;
+    assign off_clear = ~rst_n | zc_fire;
+
+    assign start = ready & set_sync & ~on_phase & ~off_phase
+                 & ~(|on_seen) & ~(|off_seen);
+
+    // Kit flops with both asynchronous pins: the hand-overs need a set and a
+    // clear on one flop, which the synthesis front end does not infer. In
+    // this cell the set pin dominates, so each set is qualified with rst_n.
+    sky130_fd_sc_hd__dfbbp_1 u_on_phase (
+        .CLK     (gclk),
+        .D       (on_phase | start),
+        .SET_B   (~(direct & rst_n)),
+        .RESET_B (~on_clear),
+        .Q       (on_phase),
+        .Q_N     ()
+    );
+
+    sky130_fd_sc_hd__dfbbp_1 u_off_phase (
+        .CLK     (gclk),
+        .D       (off_phase),
+        .SET_B   (~(pk_fire & rst_n)),
+        .RESET_B (~off_clear),
+        .Q       (off_phase),
+        .Q_N     ()
+    );
+
+    // ------------------------------------------------------------------------
+    // Blanking
+    // ------------------------------------------------------------------------
+    // Each phase is seen through three flops: a detector is armed only after
+    // three edges of its phase (at least two whole cycles, even when the phase
+    // began between edges) and disarmed at the first edge after it ends.
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
+            on_seen  <= '0;
+            off_seen <= '0;
+        end else begin
+            on_seen  <= on_phase  ? {on_seen[1:0], 1'b1}  : 3'b000;
+            off_seen <= off_phase ? {off_seen[1:0], 1'b1} : 3'b000;
+        end
+
+    // ------------------------------------------------------------------------
+    // Watchdogs
+    // ------------------------------------------------------------------------
+    logic [5:0] on_count;
+    logic [8:0] off_count;
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
+            on_count    <= '0;
+            on_timeout  <= 1'b0;
+            off_count   <= '0;
+            off_timeout <= 1'b0;
+        end else begin
+            if (!on_seen[0]) begin
+                on_count   <= '0;
+                on_timeout <= 1'b0;
+            end else begin
+                on_count   <= on_count + 6'd1;
+                on_timeout <= on_timeout | (on_count == ON_LAST);
+            end
+            if (!off_seen[0]) begin
+                off_count   <= '0;
+                off_timeout <= 1'b0;
+            end else begin
+                off_count   <= off_count + 9'd1;
+                off_timeout <= off_timeout | (off_count == OFF_LAST);
+            end
+        end
+
+    // ------------------------------------------------------------------------
+    // Clock enable and outputs
+    // ------------------------------------------------------------------------
+    // The clock runs through the wake-up, while a raw set is asserted, and
+    // until every flop of a pulse has returned to idle.
+    logic busy;
+
+    assign busy = on_phase | off_phase | (|on_seen) | (|off_seen)
+                | set_meta | set_sync | on_timeout | off_timeout;
+
+    assign clk_enable = en & (~ready | set | busy);
+
+    assign boost = clk_enable;
+    assign pon   = on_phase;
+    assign pken  = on_phase;
+    assign non   = off_phase;
+    assign zcen  = off_phase;
+
+endmodule
