@@ -5,8 +5,8 @@ Intapt loop: regulation, efficiency and ripple into 39 ohm
 * VOUT is held at 1.500 V by a bench source through a bench switch until the
 * wake-up is done, then let go. benches/measure.py takes the window of 20
 * whole pulses from the first pulse after an idle gap and prints the figures.
-* The logic's own dynamic power is not simulated (d_cosim); its Liberty
-* estimate is under 0.1 mW at this pulse rate and is stated in the datasheet.
+* The logic's own switching power is not simulated (d_cosim has none), so it
+* is not in the efficiency figure; its boundary cells are.
 
 .include ../cells/intapt.sp
 .include pfm_logic_cosim.sp
@@ -22,10 +22,10 @@ Vclk     clk_src  0 PULSE(0 {vdd} 0 1n 1n 14.625n 31.25n)
 
 Xdut vin vdd 0 pgnd lx fb vref1 vref2 ibias en clk intapt
 
-* output hold, released at 15 us
+* output hold, released at 6 us (the wake-up ends near 4.6 us)
 Vhold    hold 0 1.5
 Shold    hold vout hold_ctl 0 bench_hold
-Vhold_c  hold_ctl 0 PWL(0 1 15u 1 15.01u 0)
+Vhold_c  hold_ctl 0 PWL(0 1 6u 1 6.01u 0)
 .model bench_hold sw vt=0.5 vh=0.1 ron=0.01 roff=1e9
 
 * Gear integration: trapezoidal stalls in the ss corners' idle stretches.

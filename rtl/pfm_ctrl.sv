@@ -34,7 +34,7 @@ module pfm_ctrl (
         .X (clk_pin)
     );
 
-    sky130_fd_sc_hd__dlclkp_1 u_clk_gate (
+    sky130_fd_sc_hd__dlclkp_4 u_clk_gate (
         .CLK  (clk_pin),
         .GATE (clk_enable),
         .GCLK (gclk)
