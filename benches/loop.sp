@@ -32,6 +32,8 @@ Vhold_c  hold_ctl 0 PWL(0 1 6u 1 6.01u 0)
 * chgtol 1e-13 takes half the time points for the same figures (start at tt:
 * peak current within 0.7 mA, dead time within 0.02 ns of chgtol 1e-14).
 .options method=gear chgtol=1e-13
+* KLU factors the 1200-equation matrix a little faster than the default
+.options klu
 
 .control
 set num_threads=1

@@ -27,6 +27,8 @@ Xdut vin vdd 0 pgnd lx fb vref1 vref2 ibias en clk intapt
 * chgtol 1e-13 takes half the time points for the same figures (start at tt:
 * peak current within 0.7 mA, dead time within 0.02 ns of chgtol 1e-14).
 .options method=gear chgtol=1e-13
+* KLU factors the 1200-equation matrix a little faster than the default
+.options klu
 
 .control
 set num_threads=1

@@ -34,6 +34,9 @@ module pfm_ctrl (
         .X (clk_pin)
     );
 
+    // Drive 4: the gate's output is one unbuffered net to every flop. At
+    // drive 1 its 0.6 ns fall at ff_hot let two counter flops change state on
+    // the falling edge (standby at ff_hot, logic as kit transistors).
     sky130_fd_sc_hd__dlclkp_4 u_clk_gate (
         .CLK  (clk_pin),
         .GATE (clk_enable),

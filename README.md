@@ -46,11 +46,57 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-Every figure below comes from configuration `signoff/intapt.toml` with the
-blocks as schematics (no block is drawn yet). Figures not met are on the
-pending list, `signoff/pending`, which CI prints.
+The table below was made by one whole run, `signoff run signoff/intapt.toml`,
+with every block as a schematic (estimated wire loads, junction areas) and the
+logic as the synthesised netlist: in d_cosim for loop and start, as kit
+transistors for standby and pdown. A range is the spread over every pulse or
+edge of the run. The limits are the specification's; the last group holds
+the project's own rows from the design review.
 
-RESULTS_TABLE
+| figure (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| VOUT mean, V (loop) | 1.455 to 1.545 | 1.4997 | 1.4995 | 1.4996 | 1.5006 | 1.5001 |
+| efficiency, % (loop) | at least 75 | 88.05 | 88.87 | 88.33 | 87.89 | 86.97 |
+| stored-energy change, % of load energy (loop) | within 0.5 | 0.067 | 0.012 | -0.073 | -0.006 | 0.072 |
+| ripple, mV (loop, stretch) | at most 30 | 6.3 | 5.6 | 5.6 | 7.8 | 7.7 |
+| pulses per set (loop) | | 1 | 1 | 1 | 1 | 1 |
+| peak current, mA (start) | 200 to 300 | 249 to 250 | 227 to 228 | 218 | 286 to 287 | 280 to 282 |
+| peak current, 20 mismatch samples, mA (start) | 200 to 300 | 226 to 277 | | | | |
+| wake-up, us (start) | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
+| dead time pn, ns (start) | 2 to 15 | 6.71 | 7.27 | 9.03 | 3.19 to 3.20 | 4.68 to 4.70 |
+| dead time np, ns (start, direct hand-overs) | 2 to 15 | 4.42 | 5.14 | 6.50 | 2.99 | 3.93 |
+| standby current, uA (standby) | 8 at tt, 15 | 3.48 | 3.04 | 3.24 | 3.76 | 4.30 |
+| power-down current, uA (pdown) | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.82 |
+| gate drive with EN low, mV (pdown, both phases) | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
+| output current with EN low, uA (pdown) | at most 1 | 0.005 | 0.009 | 0.066 | 0.005 | 0.287 |
+| phase margin, deg (isense) | at least 45 | 90.8 | 93.0 | 92.0 | 90.8 | 90.8 |
+| peak current at 1.52 mA/ns, mA (blk_pkdet) | 200 to 300 | 246 | 229 | 222 | 278 | 276 |
+| dead time pn, VIN 3.6 V, ns (blk_drv_lv) | 2 to 15 | 4.57 | 4.24 | 7.73 | 3.27 | 5.15 |
+| dead time np, VIN 3.6 V, ns (blk_drv_lv) | 2 to 15 | 3.82 | 3.69 | 4.79 | 2.95 | 3.89 |
+| PON to PG, VIN 3.6 V, ns (blk_drv_lv) | at most 10 | 6.96 | 6.79 | 8.45 | 5.67 | 7.17 |
+| IBIAS pin with EN low, V (pdown) | at most 1.92 | 0.69 | 0.75 | 0.68 | 0.70 | 0.64 |
+
+The same run also printed V(SET), V(PK) and V(ZC) in standby and power-down
+below 0.1 mV at every corner, and the bias line's overshoot at EN rising
+below 0.01 mV (start). It ended `SIGNOFF OPEN`: the model, the logic bench
+and the logic's flow are not built yet, and their rows stand on the pending
+list with the drawn driver and the planted faults.
+
+Some block budgets of the plan are not met yet, though no row fails on them:
+the feedback comparator's offset (7.4 mV at 3 sigma against 5 mV, in a
+30-sample mismatch run of the comparator alone at tt, a deck not kept in the
+project), the peak detector's sense current at
+ff_cold (159 uA against 150 uA, blk_pkdet), the spread of the peak current over mismatch
+(226 to 277 mA against a plan of 1.5 % offset), and the gate drive energy
+(0.55 nJ a cycle, about 0.28 mW at the tt pulse rate, against 0.1 mW).
+`doc/failures.md` lists these with the other design failures.
+
+Each bench's CPU time at tt, one thread (`signoff sim`, user time): loop
+5.5 min, start 0.8 min (each of its 20 mismatch samples the same), standby
+3.5 min, pdown 0.9 min, isense 1 s. Standby is over its 3 min budget: the
+logic as kit transistors is a 9600-equation matrix, and its 128-cycle
+wake-up must run before the window. The whole sign-off run took 75 CPU-minutes,
+15.7 minutes on 8 cores.
 
 ## 3. Commands
 

@@ -17,18 +17,27 @@ Each note gives what failed, its cause and its fix. Open items are also on
 3. **The standby and power-down benches ran for over ten minutes at tt.** The
    logic as kit transistors is a 9600-equation matrix, and each clock edge
    costs about 20 time points. Fix: KLU in those benches, the clock of the
-   power-down bench stopped with VDD, and phases of 1.5 and 4.5 us.
+   power-down bench stopped with VDD, and its phases shortened to 1.5 and
+   6.5 us. Standby still takes 3.5 CPU-minutes at tt, over its 3-minute
+   budget, because the 128-cycle wake-up must run first. Open.
 4. **Transient stalled at ss_cold and ss_hot under trapezoidal integration.**
    Seen in the driver benches with signoff's ngspice settings. Fix:
    `method=gear` in every bench.
 5. **Loop efficiency refused (loop, tt): the stored energy moved -1.95 % of
-   the load energy.** The feedback comparator's trip level drifts by about
-   1.5 mV at FB/3 over the first pulses after VOUT is let go, so VOUT settles
-   over about ten pulses. Two causes: each BOOST edge moves the input pair's
-   common source by 170 mV and kicks its channel charge into the 667 kohm
-   divider tap (+50 and -35 mV at FB/3, lasting about 1 us), and each BOOST
-   fall dumps the first stage's output, which then recovers at the idle
-   current over about 2 us. Open; see section fbcmp.
+   the load energy.** The feedback comparator's trip level drifted by about
+   1.5 mV at FB/3 over the first pulses after VOUT was let go, so VOUT was
+   still settling in the window. Fix: fbcmp's first-stage tail is no longer
+   switched by BOOST (see fbcmp, note 5); the stored-energy change is now
+   under 0.08 % at every corner, and the efficiency reads 87.0 to 88.9 %.
+6. **Standby current 40 uA at ff_hot, with BOOST high through the window.**
+   The logic as kit transistors never finished its wake-up count: the clock
+   gate (dlclkp_1) drove all 37 flops on one unbuffered net, its falling edge
+   took 0.6 ns at ff_hot, and two counter flops changed state on that falling
+   edge. Fix: dlclkp_4 (0.35 ns); standby at ff_hot is now 4.3 uA. The flow
+   with its clock tree comes later; until then this net has no buffer.
+7. **Peak current of 223 mA reported at ff_cold for a pulse the run's end
+   had cut.** The start measurement took the last, unfinished pulse. Fix: a
+   pulse counts only once its PMOS has turned off inside the run.
 
 ## bias
 
@@ -49,11 +58,26 @@ No failure was met.
    node capacitance. Fix: feed-forward MiM from 5.5 to 11 um square, BOOST from
    4 to 8 units.
 5. **Trip drift and SET chatter after each pulse (blk_fbcmp_pulse, tt: -2.5
-   mV at FB over eight pulses, one extra SET edge at every trip).** Causes as
-   in whole-circuit note 5. Tried: a copy of the divider impedance on the
-   VREF1 gate, which makes the kick common mode (residue about 7 mV) but
-   leaves the first-stage memory and turns single pulses into pairs; a late
-   boost of the second-stage load, which changed nothing. Open.
+   mV at FB over eight pulses, one extra SET edge at every trip).** Each
+   BOOST edge moved the input pair's common source by 170 mV and kicked its
+   channel charge into the 667 kohm divider tap (+50 and -35 mV at FB/3,
+   lasting about 1 us), and each BOOST fall dumped the first stage's output,
+   which recovered at the idle current over about 2 us. Tried first: a copy
+   of the divider impedance on the VREF1 gate (kick residue 7 mV, pulses came
+   in pairs), and a slowed BOOST edge (a slow tail change still moved FB/3 by
+   6 to 10 mV). Fix: the first-stage tail (0.45 uA) is never switched; a
+   3.3 Mohm resistor across the mirror limits the first stage's gain to 6 so
+   it cannot rail; a symmetric second stage trips at balance at any bias;
+   BOOST speeds up only the second and third stages, the third through a
+   0.1 us RC. Drift -0.31 mV at FB (tt), no chatter at any corner.
+6. **SET high at exact balance, so a first trip fired with no crossing.** The
+   third-stage device was stronger than its load at balance. Fix: a load of
+   twice the balanced current, idle and boosted.
+7. **Offset 7.4 mV at 3 sigma against 5 mV (30 mismatch samples of the
+   comparator alone at tt).** The pair and mirror give 2.0 mV sigma and the
+   second stage about 1 mV. Doubling the pair's area meets it, but at the
+   fixed 0.45 uA tail the 1 mV step then takes 0.67 us and the drift returns.
+   Open.
 
 ## pkdet
 
@@ -70,6 +94,14 @@ No failure was met.
    enable switch.** The 5 V switch had only 1.1 V of gate drive there. Fix:
    reverted; the diode's gate can still rise above 1.8 V while disabled, which
    stays open.
+
+5. **Sense current 159 uA at ff_cold against 150 uA (blk_pkdet).** The
+   replica is tapped at the VIN and LX pins, so the switch array's straps lie
+   outside it and the ratio is about 1780, not 2000. Open: a replica tapped on
+   the channel side needs pswitch ports for the taps.
+6. **Peak current spread 226 to 277 mA over 20 mismatch samples at tt
+   (start), against a plan of 1.5 % offset.** The Vds loop's gain is only
+   29 dB and the comparator's pair is small. No row fails; open.
 
 ## zcd
 
