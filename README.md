@@ -82,13 +82,15 @@ below 0.01 mV (start). It ended `SIGNOFF OPEN`: the model, the logic bench
 and the logic's flow are not built yet, and their rows stand on the pending
 list with the drawn driver and the planted faults.
 
-Some block budgets of the plan are not met yet, though no row fails on them:
-the feedback comparator's offset (7.4 mV at 3 sigma against 5 mV, in a
-30-sample mismatch run of the comparator alone at tt, a deck not kept in the
-project), the peak detector's sense current at
-ff_cold (159 uA against 150 uA, blk_pkdet), the spread of the peak current over mismatch
-(226 to 277 mA against a plan of 1.5 % offset), and the gate drive energy
-(0.55 nJ a cycle, about 0.28 mW at the tt pulse rate, against 0.1 mW).
+Some block budgets are not met yet, though no row fails on them:
+
+| block budget | budget | measured | run |
+|---|---|---|---|
+| fbcmp offset, 3 sigma at FB/3 | 5 mV | 7.4 mV | 30 mismatch samples of the comparator alone at tt, a deck not kept in the project |
+| pkdet sense current at the peak | 150 uA | 159 uA at ff_cold | blk_pkdet |
+| peak current over mismatch | 1.5 % offset | 226 to 277 mA | start, 20 samples at tt |
+| gate drive power | 0.1 mW | 0.28 mW (0.55 nJ a cycle) | blk_drv at tt, at the loop's 500 kHz |
+
 `doc/failures.md` lists these with the other design failures.
 
 Each bench's CPU time at tt, one thread (`signoff sim`, user time): loop
