@@ -36,10 +36,11 @@ sim: logic
 	signoff sim $(CONFIG) loop --corner tt
 
 # one bench while designing: make bench BENCH=start CORNER=ss_hot
-BENCH  ?= start
-CORNER ?= tt
+BENCH   ?= start
+CORNER  ?= tt
+SAMPLES ?= 0
 bench: logic
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # ----------------------------------------------------------------------------
 # Checks

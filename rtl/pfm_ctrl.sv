@@ -47,6 +47,7 @@ module pfm_ctrl (
     // Reset synchroniser
     // ------------------------------------------------------------------------
     logic rst_meta, rst_n;
+    logic ready;
 
     always_ff @(posedge gclk or negedge en)
         if (!en) begin
@@ -58,21 +59,6 @@ module pfm_ctrl (
         end
 
     assign act = rst_n;
-
-    // ------------------------------------------------------------------------
-    // Wake-up counter
-    // ------------------------------------------------------------------------
-    logic [6:0] wake_count;
-    logic       ready;
-
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
-            wake_count <= '0;
-            ready      <= 1'b0;
-        end else if (!ready) begin
-            wake_count <= wake_count + 7'd1;
-            ready      <= (wake_count == WAKE_LAST);
-        end
 
     // ------------------------------------------------------------------------
     // Set synchroniser
@@ -149,32 +135,38 @@ module pfm_ctrl (
         end
 
     // ------------------------------------------------------------------------
-    // Watchdogs
+    // Phase timer: wake-up count and both watchdogs
     // ------------------------------------------------------------------------
-    logic [5:0] on_count;
-    logic [8:0] off_count;
+    // One counter serves all three, since they never run together: it
+    // restarts whenever the phase seen by the clock changes (idle, on, off)
+    // and counts through the wake-up and through every on- and off-phase.
+    localparam logic [1:0] IDLE = 2'd0, ON = 2'd1, OFF = 2'd2;
+
+    logic [8:0] phase_count;
+    logic [1:0] phase_now, phase_last;
+
+    assign phase_now = on_seen[0] ? ON : off_seen[0] ? OFF : IDLE;
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
-            on_count    <= '0;
+            phase_last  <= IDLE;
+            phase_count <= '0;
+            ready       <= 1'b0;
             on_timeout  <= 1'b0;
-            off_count   <= '0;
             off_timeout <= 1'b0;
         end else begin
-            if (!on_seen[0]) begin
-                on_count   <= '0;
-                on_timeout <= 1'b0;
-            end else begin
-                on_count   <= on_count + 6'd1;
-                on_timeout <= on_timeout | (on_count == ON_LAST);
-            end
-            if (!off_seen[0]) begin
-                off_count   <= '0;
-                off_timeout <= 1'b0;
-            end else begin
-                off_count   <= off_count + 9'd1;
-                off_timeout <= off_timeout | (off_count == OFF_LAST);
-            end
+            phase_last <= phase_now;
+            if (phase_now != phase_last)
+                phase_count <= '0;
+            else if (phase_now != IDLE || !ready)
+                phase_count <= phase_count + 9'd1;
+
+            if (phase_now == IDLE && phase_count[6:0] == WAKE_LAST)
+                ready <= 1'b1;
+            on_timeout  <= phase_now == ON
+                         & (on_timeout | (phase_count[5:0] == ON_LAST));
+            off_timeout <= phase_now == OFF
+                         & (off_timeout | (phase_count == OFF_LAST));
         end
 
     // ------------------------------------------------------------------------

@@ -94,11 +94,9 @@ Some block budgets are not met yet, though no row fails on them:
 `doc/failures.md` lists these with the other design failures.
 
 Each bench's CPU time at tt, one thread (`signoff sim`, user time): loop
-5.5 min, start 0.8 min (each of its 20 mismatch samples the same), standby
-3.5 min, pdown 0.9 min, isense 1 s. Standby is over its 3 min budget: the
-logic as kit transistors is a 9600-equation matrix, and its 128-cycle
-wake-up must run before the window. The whole sign-off run took 75 CPU-minutes,
-15.7 minutes on 8 cores.
+5.5 min, start 0.7 min (each of its 20 mismatch samples the same), standby
+1.7 min, pdown 0.5 min, isense 1 s. The whole sign-off run took CPU_WHOLE
+CPU-minutes, WALL_WHOLE minutes on 8 cores.
 
 ## 3. Commands
 

@@ -18,8 +18,11 @@ Each note gives what failed, its cause and its fix. Open items are also on
    logic as kit transistors is a 9600-equation matrix, and each clock edge
    costs about 20 time points. Fix: KLU in those benches, the clock of the
    power-down bench stopped with VDD, and its phases shortened to 1.5 and
-   6.5 us. Standby still takes 3.5 CPU-minutes at tt, over its 3-minute
-   budget, because the 128-cycle wake-up must run first. Open.
+   6.5 us. Standby still took 3.5 CPU-minutes at tt against a 3-minute
+   budget, because the 128-cycle wake-up runs first. Fix: one phase timer in
+   the logic serves the wake-up count and both watchdogs, which never run
+   together (24 counter and synchroniser flops instead of 35); standby now
+   takes 1.7 CPU-minutes.
 4. **Transient stalled at ss_cold and ss_hot under trapezoidal integration.**
    Seen in the driver benches with signoff's ngspice settings. Fix:
    `method=gear` in every bench.
