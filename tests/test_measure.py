@@ -233,7 +233,7 @@ def test_raw_round_trip(tmp_path):
 
 def test_raw_garbled_fails():
     with pytest.raises(measure.MeasureError):
-        measure.read_raw(os.path.join(CASES, "garbled.raw"))
+        measure.read_raw(os.path.join(CASES, "garbled_header.txt"))
 
 
 def test_raw_truncated_fails(tmp_path):
