@@ -46,7 +46,8 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-The table below was made by one whole run, `signoff run signoff/intapt.toml`,
+The table below was made by one whole run, `signoff run signoff/intapt.toml`
+from `.ci/run` on a clean clone,
 with every block as a schematic (estimated wire loads, junction areas) and the
 logic as the synthesised netlist: in d_cosim for loop and start, as kit
 transistors for standby and pdown. A range is the spread over every pulse or
@@ -65,8 +66,8 @@ the project's own rows from the design review.
 | wake-up, us (start) | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
 | dead time pn, ns (start) | 2 to 15 | 6.71 | 7.27 | 9.03 | 3.19 to 3.20 | 4.68 to 4.70 |
 | dead time np, ns (start, direct hand-overs) | 2 to 15 | 4.42 | 5.14 | 6.50 | 2.99 | 3.93 |
-| standby current, uA (standby) | 8 at tt, 15 | 3.48 | 3.04 | 3.24 | 3.76 | 4.30 |
-| power-down current, uA (pdown) | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.82 |
+| standby current, uA (standby) | 8 at tt, 15 | 3.48 | 3.04 | 3.24 | 3.76 | 4.29 |
+| power-down current, uA (pdown) | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.81 |
 | gate drive with EN low, mV (pdown, both phases) | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
 | output current with EN low, uA (pdown) | at most 1 | 0.005 | 0.009 | 0.066 | 0.005 | 0.287 |
 | phase margin, deg (isense) | at least 45 | 90.8 | 93.0 | 92.0 | 90.8 | 90.8 |
@@ -95,8 +96,9 @@ Some block budgets are not met yet, though no row fails on them:
 
 Each bench's CPU time at tt, one thread (`signoff sim`, user time): loop
 5.5 min, start 0.7 min (each of its 20 mismatch samples the same), standby
-1.7 min, pdown 0.5 min, isense 1 s. The whole sign-off run took CPU_WHOLE
-CPU-minutes, WALL_WHOLE minutes on 8 cores.
+1.7 min, pdown 0.5 min, isense 1 s. The whole of `.ci/run` on a clean
+clone (tests and the whole sign-off run) took 58 CPU-minutes, 12 minutes on
+8 cores.
 
 ## 3. Commands
 
