@@ -47,12 +47,12 @@ The pins are listed in the table below.
 ## 2. Results
 
 The table below was made by one whole run, `signoff run signoff/intapt.toml`
-from `.ci/run` on a clean clone,
-with every block as a schematic (estimated wire loads, junction areas) and the
-logic as the synthesised netlist: in d_cosim for loop and start, as kit
-transistors for standby and pdown. A range is the spread over every pulse or
-edge of the run. The limits are the specification's; the last group holds
-the project's own rows from the design review.
+from `.ci/run` on a clean clone, with every block as a schematic (estimated
+wire loads, junction areas) and the logic as the synthesised netlist: in
+d_cosim for loop and start, as kit transistors for standby and pdown. A range
+is the spread over every pulse or edge of the run. The limits are the
+specification's, except in the last five rows, which are the project's own
+rows for cases of the design review.
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
