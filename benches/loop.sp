@@ -38,7 +38,7 @@ Vhold_c  hold_ctl 0 PWL(0 1 6u 1 6.01u 0)
 .control
 set num_threads=1
 save v(vout) v(vcap) i(vil) v(vin) v(vdd) v(pgnd) i(vpin_in) i(vpin_dd)
-+ v(xdut.pg) v(xdut.ng) v(xdut.set)
++ v(xdut.pg) v(xdut.ng) v(xdut.set) v(hold_ctl)
 tran 2n 62u 0 10n
 let gate_p = v(vin) - v(xdut.pg)
 let gate_n = v(xdut.ng) - v(pgnd)
@@ -50,7 +50,8 @@ let pin_dd_i = i(vpin_dd)
 let vout = v(vout)
 let vcap = v(vcap)
 let set_cmp = v(xdut.set)
+let hold = v(hold_ctl)
 set filetype=binary
-write loop.raw gate_p gate_n il pin_in_v pin_in_i pin_dd_v pin_dd_i vout vcap set_cmp
+write loop.raw gate_p gate_n il pin_in_v pin_in_i pin_dd_v pin_dd_i vout vcap set_cmp hold
 .endc
 .end

@@ -233,10 +233,16 @@ def stored_change(t, v_cap, i_ind, cap, ind, t0, t1):
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
-def loop_figures(vectors, release, pulses, cap, ind, load):
-    t, vout, vcap, il, gp, gn, vin, iin, vdd, idd, setv = need(
+def loop_figures(vectors, pulses, cap, ind, load):
+    t, vout, vcap, il, gp, gn, vin, iin, vdd, idd, setv, hold = need(
         vectors, "time", "vout", "vcap", "il", "gate_p", "gate_n",
-        "pin_in_v", "pin_in_i", "pin_dd_v", "pin_dd_i", "set_cmp")
+        "pin_in_v", "pin_in_i", "pin_dd_v", "pin_dd_i", "set_cmp", "hold")
+
+    # the bench lets VOUT go when its hold control falls
+    releases = crossings(t, hold, 0.5, False)
+    if not len(releases):
+        raise MeasureError("the output hold is never released")
+    release = releases[0]
 
     starts = idle_pulse_starts(t, gp, gn, release)
     if not len(starts):
@@ -317,7 +323,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop", "start"])
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
-    parser.add_argument("--release-us", type=float, default=15.0)
     parser.add_argument("--pulses", type=int, default=20)
     parser.add_argument("--np-edges", type=int, default=3)
     parser.add_argument("--cap-uf", type=float, default=10.0)
@@ -329,7 +334,7 @@ def main(argv=None):
     try:
         vectors = read_raw(raw)
         if args.bench == "loop":
-            figures, refused = loop_figures(vectors, args.release_us * 1e-6, args.pulses,
+            figures, refused = loop_figures(vectors, args.pulses,
                                             args.cap_uf * 1e-6, args.ind_uh * 1e-6, args.load_ohm)
         else:
             figures, refused = start_figures(vectors, args.pulses, args.np_edges), []

@@ -143,6 +143,7 @@ def loop_case(eta=0.8, drift=0.0, pulses=24, period=2e-6):
         "pin_in_i": p_out / eta / 3.3,
         "pin_dd_v": np.full_like(t, 1.8),
         "pin_dd_i": np.zeros_like(t),
+        "hold": np.where(t < release, 1.0, 0.0),
         "set_cmp": level(t, [(start - 100e-9, start + 50e-9) for start, _ in p_edges]),
     }
     return vectors, release
@@ -156,7 +157,7 @@ def figure(figures, name):
 
 def test_efficiency_known_answer():
     vectors, release = loop_case(eta=0.8)
-    figures, refused = measure.loop_figures(vectors, release, 20, 10e-6, 2.2e-6, 39.0)
+    figures, refused = measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
     assert refused == []
     assert figure(figures, "efficiency_pct") == pytest.approx(80.0, abs=0.01)
     assert figure(figures, "vout_mean_v") == pytest.approx(1.5, abs=1e-6)
@@ -167,7 +168,7 @@ def test_efficiency_known_answer():
 def test_efficiency_counts_vdd_power():
     vectors, release = loop_case(eta=0.8)
     vectors["pin_dd_i"] = vectors["pin_in_i"] * 3.3 / 1.8
-    figures, _ = measure.loop_figures(vectors, release, 20, 10e-6, 2.2e-6, 39.0)
+    figures, _ = measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
     assert figure(figures, "efficiency_pct") == pytest.approx(40.0, abs=0.01)
 
 
@@ -175,7 +176,7 @@ def test_efficiency_fails_on_10mv_drift():
     # VOUT ends 10 mV above its start over the window: the capacitor takes
     # about 6% of the load energy, so the figure is refused
     vectors, release = loop_case(drift=0.012)
-    figures, refused = measure.loop_figures(vectors, release, 20, 10e-6, 2.2e-6, 39.0)
+    figures, refused = measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
     assert "efficiency_pct" not in dict(figures)
     assert len(refused) == 1 and "stored energy" in refused[0]
     assert figure(figures, "estored_pct") > 5.0
@@ -189,17 +190,24 @@ def test_set_chatter_is_one_request():
     for start in starts:
         edges += [(start - 100e-9, start - 90e-9), (start - 80e-9, start + 50e-9)]
     vectors["set_cmp"] = level(t, edges)
-    figures, _ = measure.loop_figures(vectors, release, 20, 10e-6, 2.2e-6, 39.0)
+    figures, _ = measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
     assert figure(figures, "pulses_per_set") == pytest.approx(1.0)
     vectors["set_cmp"] = level(t, [(s - 100e-9, s + 50e-9) for s in starts[::2]])
-    figures, _ = measure.loop_figures(vectors, release, 20, 10e-6, 2.2e-6, 39.0)
+    figures, _ = measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
     assert figure(figures, "pulses_per_set") == pytest.approx(2.0)
+
+
+def test_efficiency_needs_the_hold_released():
+    vectors, _ = loop_case()
+    vectors["hold"] = np.ones_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="hold"):
+        measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
 
 
 def test_efficiency_needs_whole_pulses():
     vectors, release = loop_case(pulses=12)
     with pytest.raises(measure.MeasureError, match="whole pulses"):
-        measure.loop_figures(vectors, release, 20, 10e-6, 2.2e-6, 39.0)
+        measure.loop_figures(vectors, 20, 10e-6, 2.2e-6, 39.0)
 
 
 def test_stored_change_sign():

@@ -103,8 +103,8 @@ No failure was met.
    outside it and the ratio is about 1780, not 2000. Open: a replica tapped on
    the channel side needs pswitch ports for the taps.
 6. **Peak current spread 226 to 277 mA over 20 mismatch samples at tt
-   (start), where the budget allows 1.5 % of offset.** The Vds loop's gain is only
-   29 dB and the comparator's pair is small. No row fails; open.
+   (start), where the budget allows 1.5 % of offset.** The Vds loop's gain
+   is only 29 dB and the comparator's pair is small. No row fails; open.
 
 ## zcd
 
