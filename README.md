@@ -97,7 +97,7 @@ Some block budgets are not met yet, though no row fails on them:
 Each bench's CPU time at tt, one thread (`signoff sim`, user time): loop
 5.5 min, start 0.7 min (each of its 20 mismatch samples the same), standby
 1.7 min, pdown 0.5 min, isense 1 s. The whole of `.ci/run` on a clean
-clone (tests and the whole sign-off run) took 58 CPU-minutes, 12 minutes on
+clone (tests and the whole sign-off run) took 61 CPU-minutes, 13 minutes on
 8 cores.
 
 ## 3. Commands
