@@ -1,5 +1,7 @@
 blk_drv: gate drivers into the power switches, dead time, delay, edges, quiescent, gate energy
-* PON and NON come from sky130_fd_sc_hd__buf_2 cells. LX carries a bench current
+* The driver with both switch arrays and the decoupling block, VIN at the
+* corner or pinned by a row (the level shifters' worst case is VIN 3.6 V with
+* VDD 1.62 V). PON and NON come from sky130_fd_sc_hd__buf_2 cells. LX carries a bench current
 * source standing in for the inductor: 240 mA out of LX at each PMOS-to-NMOS
 * hand-over (pn), 5 mA at each NMOS-to-PMOS hand-over (np).
 * Sequence (ns): idle 0-200, PON up 200, pn 600, np 700, pn 800, np 900,
@@ -8,6 +10,7 @@ blk_drv: gate drivers into the power switches, dead time, delay, edges, quiescen
 .include ../cells/drv.sp
 .include ../cells/pswitch.sp
 .include ../cells/nswitch.sp
+.include ../cells/decap.sp
 
 * supplies
 VDD vdd 0 {vdd}
@@ -47,6 +50,7 @@ Xbn nai 0 0 vddl vddl non sky130_fd_sc_hd__buf_2
 Xdrv vin_d vdd_d 0 pgndp pon non pg ng drv
 Xps  vinp pg lx pswitch
 Xns  lx ng pgndp nswitch
+Xdc  vinp pgndp decap
 * inductor stand-in: current out of LX, and its DC path to the 1.5 V output in idle
 Rlx lx vo 10k
 VO  vo 0 1.5
@@ -89,29 +93,6 @@ let dpn2 = (nr2 - pf2)*1e9
 let dpn3 = (nr3 - pf3)*1e9
 let dnp1 = (pr1 - nf1)*1e9
 let dnp2 = (pr2 - nf2)*1e9
-let dpnmin = dpn1
-let dpnmax = dpn1
-if dpn2 < dpnmin
-  let dpnmin = dpn2
-end
-if dpn3 < dpnmin
-  let dpnmin = dpn3
-end
-if dpn2 > dpnmax
-  let dpnmax = dpn2
-end
-if dpn3 > dpnmax
-  let dpnmax = dpn3
-end
-let dnpmin = dnp1
-let dnpmax = dnp1
-if dnp2 < dnpmin
-  let dnpmin = dnp2
-end
-if dnp2 > dnpmax
-  let dnpmax = dnp2
-end
-
 * PON to PG, 50% to 50%: PON up from idle (200), PON down (600, 800, 1000), PON up at np (700, 900)
 meas tran tp1 trig v(pon) val=vh rise=1 td=199n targ v(pg) val=gh fall=1 td=199n
 meas tran tp2 trig v(pon) val=vh fall=1 td=599n targ v(pg) val=gh rise=1 td=599n
@@ -227,16 +208,34 @@ if ngf3 > ngf
   let ngf = ngf3
 end
 
+* VIN pin against the corner's VIN over the switching: droop, overshoot, and
+* the ringing left from 20 ns after each gate edge (command + 30 ns) to the
+* next command, peak to peak
+meas tran vin_lo min v(vinp) from=190n to=1150n
+meas tran vin_hi max v(vinp) from=190n to=1150n
+let ring = 0
+foreach te 200 600 700 800 900 1000 1100
+  let t1 = $te*1e-9 + 30n
+  let t2 = $te*1e-9 + 95n
+  meas tran rlo min v(vinp) from=$&t1 to=$&t2
+  meas tran rhi max v(vinp) from=$&t1 to=$&t2
+  if rhi - rlo > ring
+    let ring = rhi - rlo
+  end
+end
+
 * static currents of the driver (VIN and VDD pins): both off, then PMOS on
 meas tran ioff avg idrv from=100n to=190n
 meas tran ipon avg idrv from=500n to=590n
 * energy of one full cycle (np at 700 to np at 900)
 meas tran egate integ pdrv from=690n to=890n
 
-echo "deadtime_pn_min_ns = $&dpnmin"
-echo "deadtime_pn_max_ns = $&dpnmax"
-echo "deadtime_np_min_ns = $&dnpmin"
-echo "deadtime_np_max_ns = $&dnpmax"
+* every hand-over
+echo "deadtime_pn_ns = $&dpn1"
+echo "deadtime_pn_ns = $&dpn2"
+echo "deadtime_pn_ns = $&dpn3"
+echo "deadtime_np_ns = $&dnp1"
+echo "deadtime_np_ns = $&dnp2"
 let x = tpp*1e9
 echo "tpd_pon_pg_ns = $&x"
 * the same delay by kind of edge: PON up from idle, PON down (pn), PON up at np
@@ -274,5 +273,11 @@ let x = abs(ipon)*1e6
 echo "iq_pon_ua = $&x"
 let x = egate*1e9
 echo "e_gate_nj = $&x"
+let x = vinc - vin_lo
+echo "vin_droop_v = $&x"
+let x = vin_hi - vinc
+echo "vin_overshoot_v = $&x"
+let x = ring*1e3
+echo "vin_ring_mv = $&x"
 .endc
 .end

@@ -8,6 +8,7 @@ blk_drv_novdd: gate drivers with VDD absent, both switches must stay off
 .include ../cells/drv.sp
 .include ../cells/pswitch.sp
 .include ../cells/nswitch.sp
+.include ../cells/decap.sp
 
 * ---- case A
 VINA vina 0 pwl(0 0 50u {vin} 60u {vin})
@@ -22,6 +23,7 @@ Xbna 0 0 0 vddpa vddpa nona sky130_fd_sc_hd__buf_2
 XdrvA vinpa vddpa 0 pgnda pona nona pga nga drv
 XpsA  vinpa pga lxa pswitch
 XnsA  lxa nga pgnda nswitch
+XdcA  vinpa pgnda decap
 Rlxa  lxa vo 10
 
 * ---- case B
@@ -38,6 +40,7 @@ Xbnb 0 0 0 vddpb vddpb nonb sky130_fd_sc_hd__buf_2
 XdrvB vinpb vddpb 0 pgndb ponb nonb pgb ngb drv
 XpsB  vinpb pgb lxb pswitch
 XnsB  lxb ngb pgndb nswitch
+XdcB  vinpb pgndb decap
 Rlxb  lxb vo 10
 
 * output held at 1.5 V

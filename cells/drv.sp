@@ -47,9 +47,6 @@ XM3 OUTB OUT  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.75 L=1 m=1
 + ad=0.22 as=0.22 pd=2.08 ps=2.08 nrd=0.39 nrs=0.39
 XM4 OUT  OUTB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.75 L=1 m=1
 + ad=0.22 as=0.22 pd=2.08 ps=2.08 nrd=0.39 nrs=0.39
-* route to the break-before-make logic
-Cw1 OUT  VSS 5f
-Cw2 OUTB VSS 5f
 .ends drv_ls
 
 * ---------------------------------------------------------------------------
@@ -120,25 +117,11 @@ XB9 b4  VDD   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XP1 pgl p1  VIN PGND drv_invh wp=5  mp=1  wn=3  mn=1
 XP2 p1  p2  VIN PGND drv_invh wp=10 mp=2  wn=7  mn=1
 XP3 p2  p3  VIN PGND drv_invh wp=10 mp=8  wn=10 mn=3
-XP4 p3  pgd VIN PGND drv_invh wp=10 mp=30 wn=10 mn=16
+XP4 p3  PG  VIN PGND drv_invh wp=10 mp=30 wn=10 mn=16
 
 * NG taper, about x4 a stage: 410 um last stage into 16 pF
 XN1 ngb n1  VIN PGND drv_invh wp=10 mp=2  wn=7  mn=1
 XN2 n1  n2  VIN PGND drv_invh wp=10 mp=8  wn=10 mn=3
-XN3 n2  ngd VIN PGND drv_invh wp=10 mp=30 wn=10 mn=11
-
-* wire estimates: 60 um met2+met3 straps from the last stages to the arrays
-Rpg pgd PG 0.1
-Rng ngd NG 0.1
-Cpg pgd PGND 0.1p
-Cng ngd PGND 0.1p
-
-* ---- VIN to PGND decoupling ----
-* Without local charge the 1 nH VIN and PGND bonds ring near 1 GHz at every
-* hand-over (VIN pin 2.8 to 4.0 V at tt). 300 pF of thick-oxide gate, W10 L10
-* x 1000 (0.1 mm2), keeps the loop on the die; its channel, about 0.5 ohm in
-* all, damps the bond resonance.
-XDC PGND VIN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 m=1000
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XN3 n2  NG  VIN PGND drv_invh wp=10 mp=30 wn=10 mn=11
 
 .ends drv

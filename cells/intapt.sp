@@ -16,6 +16,7 @@ Xzc   LX PGND zcen nb zc VDD VSS              zcd
 Xdrv  VIN VDD VSS PGND pon non pg ng          drv
 Xps   VIN pg LX                               pswitch
 Xns   LX ng PGND                              nswitch
+Xdc   VIN PGND                                decap
 
 * control logic
 Xlogic EN CLK set pk zc act boost pon non pken zcen VDD VSS pfm_logic

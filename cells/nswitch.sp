@@ -3,17 +3,34 @@
 * ============================================================================
 * 1000 units of W=10 L=0.5 (10 mm). Ron at VGS 3.3 V is about 0.22 ohm at tt
 * and 0.27 ohm at ss_hot (2.2 and 2.7 kohm.um per unit), inside the 0.3 and
-* 0.45 ohm budgets with room for the wire estimates below.
+* 0.45 ohm budgets with the straps below.
+*
+* Floorplan. 25 rows of 40 fingers at a 1.64 um finger pitch and a 14 um row
+* pitch, in one guard ring: 75 um wide (x) by 360 um tall (y), beside the LX
+* and PGND pads, so current crosses the array in x. The layer stack is that of
+* pswitch (cells/pswitch.sp), with PGND in place of VIN:
+*   met2   four 2 um stripes a row, LX and PGND alternating, 8 via1 a finger
+*   met3   3 um columns at a 3.3 um pitch, 35 via2 at each crossing
+*   met4   PGND plate, 85 % left after the LX islands
+*   met5   LX plate, shared with pswitch
+* Strap estimates (met3, met4 47 mohm/sq, met5 29; plate R_sq a / (3 b)):
+*   PGND met4 plate 0.047 x 66/(3 x 360)/0.85 = 3.4 mohm; pad feed 80 um wide,
+*        30 um long, met3 and met4, 8.8 mohm x1.5 = 13 mohm: 17 mohm
+*   LX   met5 plate 0.029 x 66/(3 x 360) = 1.8 mohm; feed met4 and met5,
+*        10 mohm: 12 mohm
+*   NG   poly fingers 0.3 ohm in parallel, gate straps and spine 0.2 ohm,
+*        driver run 0.2 ohm: 0.7 ohm
+*   C    met5 LX plate over the met4 PGND plate, 68 aF/um2 over 23000 um2:
+*        1.6 pF; the driver-to-array run, 0.1 pF
 
 .subckt nswitch LX NG PGND
 
-* wire estimates
-* LX and PGND straps: 4 um wide met3+met4 over 0.3 mm, about 10 mohm each
-Rlx    LX     lx_a    0.01
-Rpgnd  pgnd_a PGND    0.01
-* gate distribution: poly fingers in parallel plus a met2 comb, about 1 ohm
-Rng    NG     ng_a    1
-Clx    lx_a   0 1p
+* straps
+Rlx    LX     lx_a    0.012
+Rpgnd  pgnd_a PGND    0.017
+Rng    NG     ng_a    0.7
+Cng    NG     0       0.1p
+Clx    lx_a   pgnd_a  1.6p
 
 * unit array
 XN lx_a ng_a pgnd_a pgnd_a sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1000
