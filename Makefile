@@ -5,10 +5,13 @@ PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB        := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG     := signoff/intapt.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 LOGIC      := build/logic
+LAYOUT     := build/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic sim check test signoff bench clean
+.PHONY: all logic layout png sim check test signoff bench clean
 
 all: logic
 
@@ -29,6 +32,28 @@ $(LOGIC)/pfm_logic_gates.sp: $(LOGIC)/pfm_ctrl.v flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $(KIT)/spice/sky130_fd_sc_hd.spice $@
 
 # ----------------------------------------------------------------------------
+# Layout: the drawn driver, and its picture for the datasheet
+# ----------------------------------------------------------------------------
+layout: $(LAYOUT)/drv.gds $(LAYOUT)/drv_merged.spice
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked
+$(LAYOUT)/drv.gds: layout/drv.tcl
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/drv.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	test -s $@ || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+
+# the extracted driver for the macro's benches, parallel fingers merged
+$(LAYOUT)/drv_merged.spice: $(LAYOUT)/drv.gds flow/merge_fingers.py cells/drv.sp signoff/drv.toml
+	signoff extract signoff/drv.toml drv
+	$(PYTHON) flow/merge_fingers.py build/extracted/drv.spice $@
+
+png: doc/drv_layout.png
+
+doc/drv_layout.png: $(LAYOUT)/drv.gds layout/drv_png.py
+	klayout -zz -t -r layout/drv_png.py -rd gds=$< -rd png=$@
+
+# ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
 # the whole loop at the typical corner
@@ -42,14 +67,25 @@ SAMPLES ?= 0
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
+# block benches at the crossed corners, outside CI; figures in build/crossed
+CROSSED         := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_lv_hv
+CROSSED_BENCHES := blk_bias blk_fbcmp blk_fbcmp_pulse blk_zcd blk_pkdet blk_drv isense
+JOBS            ?= 3
+
+.PHONY: crossed
+crossed: logic layout
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
+	    --samples 0 -j $(JOBS) --out build/crossed
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
-	signoff run $(CONFIG)
+# every configuration (the macro, the drawn driver); all run, any failure fails
+signoff: logic layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
 

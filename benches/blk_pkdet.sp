@@ -3,16 +3,18 @@ blk_pkdet: peak-current detector on the real pswitch, threshold, trip delay, cur
 * the inductor current, a bench ramp drawn from LX, starts at 28 ns.
 * Runs: (1) PKEN low, PG high, LX at 1.5 V, then enabled with PG low and
 * I_L = 0: pkdet_off_ua, pk_off_v, pkdet_on_ua (VIN, LX and VDD pins; the
-* pass device's floor current at I_L = 0 is included, the sense current is not);
-* (2) 0.1 mA/ns ramp for a coarse trip; (3) 0.01 mA/ns ramp from 10 mA below
-* it: pk_thresh_ma; (4-6) ramps at 0.60, 0.88, 1.52 mA/ns from zero: I_L at
-* PK = VDD/2 (pk_peak_ma_*), delay = (peak - threshold)/slope, and the
-* replica current at PK in the 1.52 run (pk_sense_ua).
+* floor current at I_L = 0 is included, the sense current is not);
+* (2) 0.2 mA/ns ramp for a coarse trip; (3) 0.01 mA/ns ramp from 10 mA below
+* it: pk_thresh_ma; (4-6) ramps at 0.60, 0.88, 1.52 mA/ns from zero to past
+* 450 mA: I_L at PK = VDD/2 (pk_peak_ma_*), delay = (peak - threshold)/slope,
+* and the replica current at PK in the 1.52 run (pk_sense_ua). PK is read
+* from 62.5 ns after PKEN, where the logic's shortest blanking ends; a PK
+* still high there fails the run.
 
 .include ../cells/pswitch.sp
 .include ../cells/pkdet.sp
 
-.param s1=0.75 i1=150 s2=0.05 imax=400 ilon=1 pkon=1 tpken=20n tpg=25n
+.param s1=0.75 i1=150 s2=0.05 imax=500 ilon=1 pkon=1 tpken=20n tpg=25n
 .param t1={28n + i1/s1*1n}
 
 VDD vdd 0 {vdd}
@@ -74,32 +76,33 @@ set pkdet_off_ua = "$&pkdet_off_ua"
 set pkdet_on_ua = "$&pkdet_on_ua"
 set pk_off_v = "$&pk_off_v"
 
-* run 2: coarse threshold, 0.75 mA/ns to 150 mA, then 0.1 mA/ns
+* run 2: coarse threshold, 0.2 mA/ns from zero to 450 mA
 alterparam ilon=1
 alterparam tpken=20n
 alterparam tpg=25n
-alterparam s1=0.75
-alterparam i1=150
-alterparam s2=0.1
+alterparam s1=0.2
+alterparam i1=450
+alterparam s2=0.2
 reset
-tran 0.2n 2000n
+tran 0.5n 2300n
 let tcoarse = -1
-meas tran tcoarse when v(pk)=v(vhalf) rise=1
+meas tran tcoarse when v(pk)=v(vhalf) rise=1 from=82.5n
 if tcoarse < 0
   echo "error: no PK in the coarse ramp"
   quit 1
 end
-let icoarse = 150 + 0.1*(tcoarse - 28n - 200n)*1e9
+let icoarse = 0.2*(tcoarse - 28n)*1e9
 
 * run 3: threshold, 0.75 mA/ns to 10 mA below the coarse trip, then 0.01 mA/ns
 let ia = icoarse - 10
 set ia = "$&ia"
+alterparam s1=0.75
 alterparam i1 = $ia
 alterparam s2=0.01
 reset
 tran 0.2n 1600n
 let tth = -1
-meas tran tth when v(pk)=v(vhalf) rise=1
+meas tran tth when v(pk)=v(vhalf) rise=1 from=82.5n
 if tth < 0
   echo "error: no PK in the slow ramp"
   quit 1
@@ -107,15 +110,21 @@ end
 let pk_thresh_ma = $ia + 0.01*(tth - 28n - $ia/0.75*1n)*1e9
 set pk_thresh_ma = "$&pk_thresh_ma"
 
-* runs 4 to 6: ramps at 0.60, 0.88, 1.52 mA/ns from zero
-alterparam i1=400
+* runs 4 to 6: ramps at 0.60, 0.88, 1.52 mA/ns from zero, each past 450 mA
+alterparam i1=450
 alterparam s2=1
 foreach sl 0.60 0.88 1.52
   alterparam s1 = $sl
   reset
-  tran 0.1n 500n
+  let tstop = 28e-9 + 460/$sl*1e-9
+  tran 0.1n $&tstop
+  meas tran pkblank find v(pk) at=82.5n
+  if pkblank > v(vhalf)[0]
+    echo "error: PK still high when the minimum blanking ends, slope $sl"
+    quit 1
+  end
   let tp = -1
-  meas tran tp when v(pk)=v(vhalf) rise=1
+  meas tran tp when v(pk)=v(vhalf) rise=1 from=82.5n
   if tp < 0
     echo "error: no PK at slope $sl"
     quit 1

@@ -25,7 +25,8 @@ Rpgnd    pgnd_r  0       0.05
 Llx      lx      lx_l    1n
 Rlx      lx_l    lx_b    0.05
 
-* inductor: 2.2 uH, Q 20 at 1 MHz, 2 pF across
+* inductor: 2.2 uH, Q 20 at 1 MHz, 2 pF across; the benches read the winding
+* current, i(lout)
 Lout     lx_b    il_a    2.2u
 Rl       il_a    il_b    0.69
 Cl       lx_b    il_b    2p

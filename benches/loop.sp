@@ -37,12 +37,14 @@ Vhold_c  hold_ctl 0 PWL(0 1 6u 1 6.01u 0)
 
 .control
 set num_threads=1
-save v(vout) v(vcap) i(vil) v(vin) v(vdd) v(pgnd) i(vpin_in) i(vpin_dd)
+save v(vout) v(vcap) i(lout) v(vin) v(vdd) v(pgnd) i(vpin_in) i(vpin_dd)
 + v(xdut.pg) v(xdut.ng) v(xdut.set) v(hold_ctl)
 tran 2n 62u 0 10n
 let gate_p = v(vin) - v(xdut.pg)
 let gate_n = v(xdut.ng) - v(pgnd)
-let il = i(vil)
+* the winding current: the 2 pF across the inductor passes 10 to 15 mA of
+* ringing at each LX edge, which is no current in the winding
+let il = i(lout)
 let pin_in_v = v(vin)
 let pin_in_i = i(vpin_in)
 let pin_dd_v = v(vdd)

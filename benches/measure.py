@@ -279,38 +279,63 @@ def loop_figures(vectors, pulses, cap, ind, load):
     return figures, []
 
 
-def start_figures(vectors, pulses, np_edges):
-    t, en, gp, gn, pon, non, il = need(
-        vectors, "time", "en", "gate_p", "gate_n", "pon", "non", "il")
+def pulse_peaks(t, gp, il, after):
+    """(start, PMOS turn-off, peak current) of each pulse after a time.
 
-    en_up = logic_edges(t, en, True)
+    The peak is the inductor current's maximum from the pulse's start to
+    just after its PMOS turn-off; a pulse cut by the end of the run has no
+    turn-off yet and is left out.
+    """
     starts = pulse_starts(t, gp)
-    if not len(en_up):
-        raise MeasureError("EN never rose")
-    starts = starts[starts > en_up[0]]
-    if len(starts) < pulses:
-        raise MeasureError(f"{len(starts)} pulses, {pulses} needed")
-
-    figures = [("t_wake_us", (starts[0] - en_up[0]) * 1e6)]
-    # the peak is at the PMOS turn-off; a pulse cut by the end of the run has
-    # none yet and is left out
+    starts = starts[starts > after]
     turn_offs = crossings(t, gp, GATE_ON_V, False)
-    peaks = 0
+    result = []
     for begin in starts:
         off = first_after(turn_offs, begin, span=t[-1] - begin)
         if off is None or off > t[-1] - EDGE_SEARCH_S:
             continue
         span = (t >= begin) & (t <= off + EDGE_SEARCH_S)
-        figures.append(("ipk_ma", il[span].max() * 1e3))
-        peaks += 1
-    if peaks < pulses:
-        raise MeasureError(f"{peaks} whole pulses, {pulses} needed")
+        result.append((begin, off, il[span].max()))
+    return result
+
+
+def start_figures(vectors, pulses, np_edges):
+    t, en, gp, gn, pon, non, il = need(
+        vectors, "time", "en", "gate_p", "gate_n", "pon", "non", "il")
+
+    en_up = logic_edges(t, en, True)
+    if not len(en_up):
+        raise MeasureError("EN never rose")
+    starts = pulse_starts(t, gp)
+    starts = starts[starts > en_up[0]]
+    if len(starts) < pulses:
+        raise MeasureError(f"{len(starts)} pulses, {pulses} needed")
+
+    figures = [("t_wake_us", (starts[0] - en_up[0]) * 1e6)]
+    peaks = pulse_peaks(t, gp, il, en_up[0])
+    if len(peaks) < pulses:
+        raise MeasureError(f"{len(peaks)} whole pulses, {pulses} needed")
+    figures += [("ipk_ma", peak * 1e3) for _, _, peak in peaks]
 
     dead_pn, dead_np = deadtimes(t, gp, gn, pon, non)
     if len(dead_np) < np_edges:
         raise MeasureError(f"{len(dead_np)} direct np hand-overs, {np_edges} needed")
     figures += [("deadtime_pn_ns", value * 1e9) for value in dead_pn]
     figures += [("deadtime_np_ns", value * 1e9) for value in dead_np]
+    return figures
+
+
+def lowvout_figures(vectors, pulses):
+    """Peak current and on-time of every whole pulse after EN rises."""
+    t, en, gp, il = need(vectors, "time", "en", "gate_p", "il")
+    en_up = logic_edges(t, en, True)
+    if not len(en_up):
+        raise MeasureError("EN never rose")
+    peaks = pulse_peaks(t, gp, il, en_up[0])
+    if len(peaks) < pulses:
+        raise MeasureError(f"{len(peaks)} whole pulses, {pulses} needed")
+    figures = [("ipk_ma", peak * 1e3) for _, _, peak in peaks]
+    figures += [("ton_ns", (off - begin) * 1e9) for begin, off, _ in peaks]
     return figures
 
 
@@ -321,7 +346,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "start"])
+    parser.add_argument("bench", choices=["loop", "start", "lowvout"])
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--pulses", type=int, default=20)
     parser.add_argument("--np-edges", type=int, default=3)
@@ -336,8 +361,10 @@ def main(argv=None):
         if args.bench == "loop":
             figures, refused = loop_figures(vectors, args.pulses,
                                             args.cap_uf * 1e-6, args.ind_uh * 1e-6, args.load_ohm)
-        else:
+        elif args.bench == "start":
             figures, refused = start_figures(vectors, args.pulses, args.np_edges), []
+        else:
+            figures, refused = lowvout_figures(vectors, args.pulses), []
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

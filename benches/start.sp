@@ -33,7 +33,12 @@ Xdut vin vdd 0 pgnd lx fb vref1 vref2 ibias en clk intapt
 .control
 set num_threads=1
 save v(en) v(vin) v(pgnd) v(xdut.pg) v(xdut.ng) v(xdut.pon) v(xdut.non)
-+ i(vil) v(xdut.nb)
++ i(lout) v(xdut.nb) v(vdd)
++ v(xdut.xpk.rs) v(xdut.xpk.xcmp.da) v(xdut.xpk.xcmp.tail) v(xdut.xpk.xfe.nbs)
++ v(xdut.xpk.xfe.nb2) v(xdut.xpk.xfe.nb3) v(xdut.xpk.xfe.fn)
++ v(xdut.xzc.n5d) v(xdut.xzc.da) v(xdut.xzc.vg) v(xdut.xzc.zb)
++ v(xdut.xdrv.xlsp.inb) v(xdut.xdrv.xlsp.ind) v(xdut.xdrv.xlsp.inr)
++ v(xdut.xdrv.xlsn.inb) v(xdut.xdrv.xlsn.ind) v(xdut.xdrv.xlsn.inr)
 tran 1n 8.2u 0 5n
 
 * bias line at EN rising
@@ -42,9 +47,48 @@ meas tran nb_peak MAX v(xdut.nb) FROM=0.5u TO=3.5u
 let nb_overshoot_mv = (nb_peak - nb_final) * 1e3
 echo "nb_overshoot_mv = $&nb_overshoot_mv"
 
+* 1.8 V devices beside VIN- or LX-swinging nodes, largest voltage across any
+* two of their terminals: pkdet's comparator input (XMPA) and the sinks under
+* the 5 V cascodes (XMB2m, XMB3m, XMFs); zcd's second stage (XN5) and VG
+* pull-down to PGND (XDVG); each level shifter's input inverters (XI2, XI3)
+let s18 = 0*v(vdd)
+let s18 = (s18 + abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.da)) + abs(s18 - abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.da))))/2
+let s18 = (s18 + abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.tail)) + abs(s18 - abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.tail))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xcmp.da) - v(xdut.xpk.xcmp.tail)) + abs(s18 - abs(v(xdut.xpk.xcmp.da) - v(xdut.xpk.xcmp.tail))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xfe.nb2)) + abs(s18 - abs(v(xdut.xpk.xfe.nb2))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xfe.nb2) - v(xdut.xpk.xfe.nbs)) + abs(s18 - abs(v(xdut.xpk.xfe.nb2) - v(xdut.xpk.xfe.nbs))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xfe.nb3)) + abs(s18 - abs(v(xdut.xpk.xfe.nb3))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xfe.nb3) - v(xdut.xpk.xfe.nbs)) + abs(s18 - abs(v(xdut.xpk.xfe.nb3) - v(xdut.xpk.xfe.nbs))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xfe.fn)) + abs(s18 - abs(v(xdut.xpk.xfe.fn))))/2
+let s18 = (s18 + abs(v(xdut.xpk.xfe.fn) - v(xdut.xpk.xfe.nbs)) + abs(s18 - abs(v(xdut.xpk.xfe.fn) - v(xdut.xpk.xfe.nbs))))/2
+let s18 = (s18 + abs(v(xdut.xzc.n5d)) + abs(s18 - abs(v(xdut.xzc.n5d))))/2
+let s18 = (s18 + abs(v(xdut.xzc.da)) + abs(s18 - abs(v(xdut.xzc.da))))/2
+let s18 = (s18 + abs(v(xdut.xzc.da) - v(xdut.xzc.n5d)) + abs(s18 - abs(v(xdut.xzc.da) - v(xdut.xzc.n5d))))/2
+let s18 = (s18 + abs(v(xdut.xzc.vg) - v(pgnd)) + abs(s18 - abs(v(xdut.xzc.vg) - v(pgnd))))/2
+let s18 = (s18 + abs(v(xdut.xzc.zb) - v(pgnd)) + abs(s18 - abs(v(xdut.xzc.zb) - v(pgnd))))/2
+let s18 = (s18 + abs(v(xdut.xzc.vg)) + abs(s18 - abs(v(xdut.xzc.vg))))/2
+let s18 = (s18 + abs(v(xdut.xzc.zb) - v(xdut.xzc.vg)) + abs(s18 - abs(v(xdut.xzc.zb) - v(xdut.xzc.vg))))/2
+let s18 = (s18 + abs(v(pgnd)) + abs(s18 - abs(v(pgnd))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsp.ind)) + abs(s18 - abs(v(xdut.xdrv.xlsp.ind))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsp.ind) - v(vdd)) + abs(s18 - abs(v(xdut.xdrv.xlsp.ind) - v(vdd))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsp.ind) - v(xdut.xdrv.xlsp.inb)) + abs(s18 - abs(v(xdut.xdrv.xlsp.ind) - v(xdut.xdrv.xlsp.inb))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsp.inr)) + abs(s18 - abs(v(xdut.xdrv.xlsp.inr))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsp.inr) - v(vdd)) + abs(s18 - abs(v(xdut.xdrv.xlsp.inr) - v(vdd))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsp.inr) - v(xdut.xdrv.xlsp.ind)) + abs(s18 - abs(v(xdut.xdrv.xlsp.inr) - v(xdut.xdrv.xlsp.ind))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsn.ind)) + abs(s18 - abs(v(xdut.xdrv.xlsn.ind))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsn.ind) - v(vdd)) + abs(s18 - abs(v(xdut.xdrv.xlsn.ind) - v(vdd))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsn.ind) - v(xdut.xdrv.xlsn.inb)) + abs(s18 - abs(v(xdut.xdrv.xlsn.ind) - v(xdut.xdrv.xlsn.inb))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsn.inr)) + abs(s18 - abs(v(xdut.xdrv.xlsn.inr))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsn.inr) - v(vdd)) + abs(s18 - abs(v(xdut.xdrv.xlsn.inr) - v(vdd))))/2
+let s18 = (s18 + abs(v(xdut.xdrv.xlsn.inr) - v(xdut.xdrv.xlsn.ind)) + abs(s18 - abs(v(xdut.xdrv.xlsn.inr) - v(xdut.xdrv.xlsn.ind))))/2
+meas tran stress_18v_max MAX s18
+echo "stress_18v_max_v = $&stress_18v_max"
+
 let gate_p = v(vin) - v(xdut.pg)
 let gate_n = v(xdut.ng) - v(pgnd)
-let il = i(vil)
+* the winding current: the 2 pF across the inductor passes 10 to 15 mA of
+* ringing at each LX edge, which is no current in the winding
+let il = i(lout)
 let en = v(en)
 let pon = v(xdut.pon)
 let non = v(xdut.non)

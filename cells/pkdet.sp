@@ -49,38 +49,53 @@ Xcmp rs VREF2 PKEN enb NB PK VDD VSS pkdet_cmp
 XMR rd PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
-* common-gate pair and its bias diode, 2 uA each, weak inversion;
-* wells on their sources so the pair has no body effect
-XM3 vg vg LX LX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XM1 d1 vg LX LX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-XM2 XO vg rd rd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* 100 fF: keeps vg from being coupled above LX - Vsg when LX jumps to VIN,
-* which would cut the pair off for ~100 ns
-XCvg vg VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* common-gate pair: M3 (diode, on LX) and M2 (on the replica's drain), 10 uA
+* each in moderate inversion; 400 um2 each for 0.6 mV of threshold sigma. Wells
+* on VIN, not on the sources: the gates then couple to the quiet well rather
+* than to LX when it jumps, and both sources sit within 0.2 V of VIN, so the
+* body effect is the same.
+XM3 vg vg LX VIN sky130_fd_pr__pfet_g5v0d10v5 W=200 L=2 nf=1
++ ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145
+XM2 XO vg rd VIN sky130_fd_pr__pfet_g5v0d10v5 W=200 L=2 nf=1
++ ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145
 
-* mirror load: long L, strong inversion, sets I(M2) = I(M1)
-XMN1 d1 d1 nsd VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMN2 XO d1 nsd VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* floor for XO: the mirror's sources sit one NMOS Vgs up, so XO rests near
-* the pass device's threshold (a few uA through R_S) instead of at 0 V, and
-* the loop recovers within a few ns once I_L grows
-XMND nsd nsd ns VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5
-+ ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.029 nrs=0.029
-* Hazard: while disabled nsd floats and can be charged from LX through M1 and
-* MN1, so this 1.8 V diode's gate may see more than 1.8 V; not yet fixed.
-XMNS ns EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-
-* bias of the diode: 2 uA from NB, 5 V cascode as enable switch
-XMB3 vg EN nb3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMB3m nb3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 m=2
+* sink bias nbs: sampled from NB onto 2 pF while disabled, held while
+* enabled. The 10 uA sinks' channels take up charge as their drains rise at
+* each enable; on NB itself that kicked every block's bias by 30 mV for
+* 100 ns. Held apart, the kick stays on nbs, where it moves the sinks and the
+* floor source below alike.
+XSNB NB ENB nbs VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XCNB nbs VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 5 Mohm across the switch gives nbs a DC level; with the 2 pF it drifts
+* 10 us, five times the longest on-phase
+XRNB NB nbs VSS sky130_fd_pr__res_high_po_0p35 l=875
+
+* matched 10 uA sinks for M3 and M2, 0.75 mV sigma each; 5 V cascodes take
+* the drain swing and switch the sinks with EN
+XMB3 vg EN nb3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XMB3m nb3 nbs VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+XMB2 XO EN nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XMB2m nb2 nbs VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+
+* floor: 12 uA from VIN into rd (2 uA from nbs, six times in the PMOS
+* mirror), from the same nbs as M2's sink. The replica
+* supplies M2's 10 uA besides the sense current; the floor gives it back and
+* 2 uA more, so at zero inductor current the pass device still conducts and
+* XO rests at its threshold instead of at a rail. The 2 uA lowers the
+* threshold by N x 2 uA, which R_S takes up.
+XMFs fn nbs VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMFc fp EN fn VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMFd fp fp VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMF rd fp VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 m=6
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * pass gate held low while disabled
 XMXD XO ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
@@ -90,7 +105,7 @@ XMXD XO ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 XMP rd XG RS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 * R_S about 3.2 kohm: 0.4 V at 125 uA, threshold term 223 mA at tt
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=12.8
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.15
 
 .ends pkdet_front
 
@@ -110,14 +125,15 @@ XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2
 XMPBu pb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
-* first stage: 10 uA tail; PMOS pair 16/1 in weak inversion (offset, gm),
-* separate instances; NMOS mirror 2/2 in strong inversion (offset)
-XMPT tail pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=5
+* first stage: 20 uA tail for speed; PMOS pair 32/2 in weak inversion, 0.73 mV
+* of threshold sigma each; NMOS mirror 2/2 in strong inversion, whose sigma
+* refers to the input at its gm ratio to the pair (about 0.26); separate instances
+XMPT tail pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=10
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMPA da INP tail tail sky130_fd_pr__pfet_01v8 W=16 L=1
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-XMPN o1 INN tail tail sky130_fd_pr__pfet_01v8 W=16 L=1
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+XMPA da INP tail tail sky130_fd_pr__pfet_01v8 W=32 L=2
++ ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091
+XMPN o1 INN tail tail sky130_fd_pr__pfet_01v8 W=32 L=2
++ ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091
 XMNA da da VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XMNB o1 da VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
@@ -125,11 +141,12 @@ XMNB o1 da VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 XMO1 o1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
-* second stage: 1.2/1 input keeps o1 light (delay ~18 ns at tt), 6 uA load;
-* o2 pulled to VDD while disabled
-XMN2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.145 nrs=0.145
-XMPL o2 pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=3
+* second stage: 12 uA load; its input W/L is 1.2 times the mirror's, twice
+* the load-to-tail ratio, so the first stage balances with no systematic
+* offset; o2 pulled to VDD while disabled
+XMN2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=2
++ ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.0725 nrs=0.0725
+XMPL o2 pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=6
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XMO2 o2 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58

@@ -145,7 +145,14 @@ module pfm_ctrl (
     logic [8:0] phase_count;
     logic [1:0] phase_now, phase_last;
 
-    assign phase_now = on_seen[0] ? ON : off_seen[0] ? OFF : IDLE;
+    assign phase_now  = on_seen[0] ? ON : off_seen[0] ? OFF : IDLE;
+
+    // At the edge where the phase changes the counter still holds the last
+    // phase's count: after a direct hand-over an off-phase count ending in
+    // 63 would end the new on-phase at once. Each watchdog compares only
+    // counts of its own phase.
+    logic same_phase;
+    assign same_phase = phase_now == phase_last;
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
@@ -164,9 +171,9 @@ module pfm_ctrl (
             if (phase_now == IDLE && phase_count[6:0] == WAKE_LAST)
                 ready <= 1'b1;
             on_timeout  <= phase_now == ON
-                         & (on_timeout | (phase_count[5:0] == ON_LAST));
+                         & (on_timeout | (same_phase & (phase_count[5:0] == ON_LAST)));
             off_timeout <= phase_now == OFF
-                         & (off_timeout | (phase_count == OFF_LAST));
+                         & (off_timeout | (same_phase & (phase_count == OFF_LAST)));
         end
 
     // ------------------------------------------------------------------------
