@@ -46,7 +46,7 @@ $(LAYOUT)/drv.gds: layout/drv.tcl
 # the extracted driver for the macro's benches, parallel fingers merged
 $(LAYOUT)/drv_merged.spice: $(LAYOUT)/drv.gds flow/merge_fingers.py cells/drv.sp signoff/drv.toml
 	signoff extract signoff/drv.toml drv
-	$(PYTHON) flow/merge_fingers.py build/extracted/drv.spice $@
+	$(PYTHON) flow/merge_fingers.py build/extracted/drv.spice $@ --hierarchy xlsp,xlsn
 
 png: doc/drv_layout.png
 
@@ -76,6 +76,13 @@ JOBS            ?= 3
 crossed: logic layout
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
 	    --samples 0 -j $(JOBS) --out build/crossed
+
+# whole-converter peak current over 20 mismatch samples at ss_hot and
+# ff_cold, outside CI; figures in build/mismatch
+.PHONY: mismatch
+mismatch: logic layout
+	signoff sim benches/mismatch.toml start lowvout --corner ss_hot,ff_cold \
+	    --samples 20 -j $(JOBS) --out build/mismatch
 
 # ----------------------------------------------------------------------------
 # Checks

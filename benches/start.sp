@@ -36,7 +36,7 @@ save v(en) v(vin) v(pgnd) v(xdut.pg) v(xdut.ng) v(xdut.pon) v(xdut.non)
 + i(lout) v(xdut.nb) v(vdd)
 + v(xdut.xpk.rs) v(xdut.xpk.xcmp.da) v(xdut.xpk.xcmp.tail) v(xdut.xpk.xfe.nbs)
 + v(xdut.xpk.xfe.nb2) v(xdut.xpk.xfe.nb3) v(xdut.xpk.xfe.fn)
-+ v(xdut.xzc.n5d) v(xdut.xzc.da) v(xdut.xzc.vg) v(xdut.xzc.zb)
++ v(xdut.xzc.n5d) v(xdut.xzc.da)
 + v(xdut.xdrv.xlsp.inb) v(xdut.xdrv.xlsp.ind) v(xdut.xdrv.xlsp.inr)
 + v(xdut.xdrv.xlsn.inb) v(xdut.xdrv.xlsn.ind) v(xdut.xdrv.xlsn.inr)
 tran 1n 8.2u 0 5n
@@ -49,8 +49,8 @@ echo "nb_overshoot_mv = $&nb_overshoot_mv"
 
 * 1.8 V devices beside VIN- or LX-swinging nodes, largest voltage across any
 * two of their terminals: pkdet's comparator input (XMPA) and the sinks under
-* the 5 V cascodes (XMB2m, XMB3m, XMFs); zcd's second stage (XN5) and VG
-* pull-down to PGND (XDVG); each level shifter's input inverters (XI2, XI3)
+* the 5 V cascodes (XMB2m, XMB3m, XMFs); zcd's second stage (XN5); each
+* level shifter's input inverters (XI2, XI3)
 let s18 = 0*v(vdd)
 let s18 = (s18 + abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.da)) + abs(s18 - abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.da))))/2
 let s18 = (s18 + abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.tail)) + abs(s18 - abs(v(xdut.xpk.rs) - v(xdut.xpk.xcmp.tail))))/2
@@ -64,11 +64,6 @@ let s18 = (s18 + abs(v(xdut.xpk.xfe.fn) - v(xdut.xpk.xfe.nbs)) + abs(s18 - abs(v
 let s18 = (s18 + abs(v(xdut.xzc.n5d)) + abs(s18 - abs(v(xdut.xzc.n5d))))/2
 let s18 = (s18 + abs(v(xdut.xzc.da)) + abs(s18 - abs(v(xdut.xzc.da))))/2
 let s18 = (s18 + abs(v(xdut.xzc.da) - v(xdut.xzc.n5d)) + abs(s18 - abs(v(xdut.xzc.da) - v(xdut.xzc.n5d))))/2
-let s18 = (s18 + abs(v(xdut.xzc.vg) - v(pgnd)) + abs(s18 - abs(v(xdut.xzc.vg) - v(pgnd))))/2
-let s18 = (s18 + abs(v(xdut.xzc.zb) - v(pgnd)) + abs(s18 - abs(v(xdut.xzc.zb) - v(pgnd))))/2
-let s18 = (s18 + abs(v(xdut.xzc.vg)) + abs(s18 - abs(v(xdut.xzc.vg))))/2
-let s18 = (s18 + abs(v(xdut.xzc.zb) - v(xdut.xzc.vg)) + abs(s18 - abs(v(xdut.xzc.zb) - v(xdut.xzc.vg))))/2
-let s18 = (s18 + abs(v(pgnd)) + abs(s18 - abs(v(pgnd))))/2
 let s18 = (s18 + abs(v(xdut.xdrv.xlsp.ind)) + abs(s18 - abs(v(xdut.xdrv.xlsp.ind))))/2
 let s18 = (s18 + abs(v(xdut.xdrv.xlsp.ind) - v(vdd)) + abs(s18 - abs(v(xdut.xdrv.xlsp.ind) - v(vdd))))/2
 let s18 = (s18 + abs(v(xdut.xdrv.xlsp.ind) - v(xdut.xdrv.xlsp.inb)) + abs(s18 - abs(v(xdut.xdrv.xlsp.ind) - v(xdut.xdrv.xlsp.inb))))/2

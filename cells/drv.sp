@@ -58,8 +58,8 @@ XLSN NON ln lnb VIN VDD VSS drv_ls
 
 * gate sense, skewed inverters; the weak long device of each sets the dead time
 * (blk_drv: pn 3.1 ns at ff_cold to 9.1 ns at ss_hot, np 2.9 to 6.3 ns)
-* NG sense: strong NMOS trips just above Vtn, weak long PMOS (W0.67 L8 and 2 x L20) delays ngoff rising;
-* W0.67 rather than 0.42: the drawn ngoff wire added 2.3 ns to the np edge (PON to PG 11 ns at ss_hot, VIN 3.6 V)
+* NG sense: strong NMOS trips just above Vtn, weak long PMOS (W0.67 L8 and 2 x L20) delays ngoff rising.
+* W0.67 rather than 0.42: the drawn ngoff wire made PON to PG 11 ns at ss_hot with VIN 3.6 V
 XSN1 ngoff NG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.67 L=8
 + ad=0.19 as=0.19 pd=1.92 ps=1.92 nrd=0.43 nrs=0.43
 XSN2 ngoff NG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=2

@@ -3,23 +3,34 @@
 * ============================================================================
 * One pswitch unit (gate PG) is the replica; a common-gate PMOS pair holds its
 * drain at LX through an NMOS pass device, so it carries I_L/N into R_S
-* (res_high_po); a PMOS-input comparator raises PK while V(R_S) > VREF2.
-* PKEN low: every branch is cut, the pass gate is held at 0 V, PK is 0 V.
-* Taps at the VIN and LX pins: pswitch's 2 x 20 mohm straps are outside the
-* replica, so N is about 1780 at tt, not 2000; R_S (about 3.2 kohm) is set for
-* a 223 mA threshold with it (a replica tapped inside the array would want
-* R_S about 3.55 kohm, l=14.3).
-* benches/blk_pkdet.sp, thresholds from a 0.01 mA/ns ramp, delays at 0.60 /
-* 0.88 / 1.52 mA/ns:
-*   tt       222 mA, 19.5 / 17.7 / 15.5 ns
-*   ss_cold  201 mA, 24.1 / 21.8 / 18.9 ns
-*   ss_hot   196 mA, 21.1 / 19.2 / 16.8 ns
-*   ff_cold  256 mA, 18.3 / 16.6 / 14.4 ns
-*   ff_hot   252 mA, 20.0 / 18.2 / 15.9 ns
-* The threshold follows R_S (x0.88 at ss_hot, x1.15 at ff_cold); the delay
-* is longest where the slope is lowest, so the peak stays 209 to 278 mA.
-* Enabled at I_L = 0: about 31 uA (tt), of which ~12 uA comparator, 6 uA
-* Vds loop and ~13 uA floor current through the pass device.
+* (res_high_po); a low-Vt PMOS-input comparator raises PK while V(R_S) >
+* VREF2. PKEN low: every branch is cut, the pass gate is held at 0 V, PK is
+* 0 V, and the pair's sink bias is sampled from NB.
+* Taps at the VIN and LX pads: pswitch's 36 mohm of straps (its floorplan)
+* sit inside the ratio, N = 2000 Ron/(Ron + 0.036), about 1780 at tt; this
+* partly offsets R_S's spread, since the ratio rises with Ron. R_S is set
+* for the peak at PMOS turn-off, between ss_hot at VOUT 1.45 V and ff_cold
+* at VOUT 0.1 V (start and lowvout).
+*
+* benches/blk_pkdet.sp, threshold from a 0.01 mA/ns ramp, current when PK
+* rises at 0.60 / 0.88 / 1.52 mA/ns:
+*   tt       216 mA, 233 / 240 / 254 mA
+*   ss_cold  205 mA, 222 / 228 / 240 mA
+*   ss_hot   194 mA, 209 / 216 / 233 mA
+*   ff_cold  243 mA, 260 / 266 / 279 mA
+*   ff_hot   234 mA, 251 / 257 / 273 mA
+* Trip delay 23 to 28 ns at every corner and slope (sense loop 6 to 8 ns,
+* comparator the rest); the logic and driver add 4 to 6 mA at turn-off.
+* Over 20 mismatch samples (blk_pkdet): sigma 1.9 mA at ss_hot, 2.6 mA at
+* ff_cold.
+* Offset, benches/pkdet_offset.py (threshold shift of each device's
+* threshold sigma, root sum of squares): 2.3 mA at ss_hot and 3.4 mA at
+* ff_cold, 1.5 mV at the loop's input. Shares at ff_cold, mA: sinks MB2m
+* 1.8 and MB3m 1.5, pair M2 and M3 1.4 each, comparator pair and mirror 0.7
+* to 0.8 each, replica 0.3, floor 0.2; before, the W10 L1 pair alone gave
+* 12 mA at ff_cold.
+* Currents: about 56 uA enabled at I_L = 0 (pair 2 x 10, floor 14, comparator
+* 32), the replica's 150 to 170 uA at the peak, under 4 nA disabled.
 
 .subckt pkdet VIN LX PG VREF2 PKEN NB PK VDD VSS
 
@@ -104,8 +115,8 @@ XMXD XO ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
 * pass device, W/L 20: source follower into R_S, Vgs ~0.95 V at 125 uA
 XMP rd XG RS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* R_S about 3.2 kohm: 0.4 V at 125 uA, threshold term 223 mA at tt
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.15
+* R_S about 3.5 kohm: 0.4 V at about 115 uA
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.08
 
 .ends pkdet_front
 
@@ -125,15 +136,18 @@ XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2
 XMPBu pb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
-* first stage: 20 uA tail for speed; PMOS pair 32/2 in weak inversion, 0.73 mV
+* first stage: 20 uA tail for speed; PMOS pair 32/2 in weak inversion, 1.4 mV
 * of threshold sigma each; NMOS mirror 2/2 in strong inversion, whose sigma
-* refers to the input at its gm ratio to the pair (about 0.26); separate instances
+* refers to the input at its gm ratio to the pair (about 0.26); separate
+* instances. Low-Vt pair: a standard one needs 1.18 V of gate-source at ss
+* and -30 C, which on the 0.4 V input left the tail 43 mV at VDD 1.62 V and
+* slowed the trip to 33 ns at 1.52 mA/ns.
 XMPT tail pb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=10
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMPA da INP tail tail sky130_fd_pr__pfet_01v8 W=32 L=2
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091
-XMPN o1 INN tail tail sky130_fd_pr__pfet_01v8 W=32 L=2
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091
+XMPA da INP tail tail sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8
++ ad=5.22 as=5.22 pd=41.04 ps=41.04 nrd=0.0091 nrs=0.0091
+XMPN o1 INN tail tail sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8
++ ad=5.22 as=5.22 pd=41.04 ps=41.04 nrd=0.0091 nrs=0.0091
 XMNA da da VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XMNB o1 da VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2

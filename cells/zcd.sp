@@ -108,7 +108,8 @@ XEN zb ZCEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XDPR pr zb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XDVG vg zb PGND VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+* thick oxide: its gate sits at VDD while PGND rings 0.2 V below VSS
+XDVG vg zb PGND VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * DA held until the rail is on; thick oxide for LX = -0.7 V
 XDDA da ld VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1

@@ -8,9 +8,11 @@ Intapt design review findings
 The plan was reviewed before any circuit was drawn, by reviewers who had no
 part in it and read only the requirements and the plan. Each finding below
 has a failing case worked from the plan's own numbers. The second table keeps
-the cases of a later reading of the plan. The last column names the bench and
-figure, or the test, of this project that covers each one; a cover that is not
-built yet is on the pending list (``signoff/pending``).
+the cases of a later reading of the plan, the third the review of the first
+circuit, and the fourth the review of the plan as changed after it. The last
+column names the bench and figure, or the test, of this project that covers
+each one; a cover that is not built yet is on the pending list
+(``signoff/pending``).
 
 2. Findings of the plan review
 ==============================
@@ -136,3 +138,139 @@ held for the plan; the table gives what covers them now.
      - Blocks ipk
      - pk-path delay kept short and flat (14 to 19 ns at 1.52 mA/ns).
      - ``blk_pkdet.pk_peak_ma_152`` at every corner, row ``ipk_low_vout``.
+
+4. Review of the first circuit
+==============================
+
+The first whole circuit was read and run at tt and the extreme corners, with
+mismatch samples of other seeds. The table gives each finding and what now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The peak current leaves its window under mismatch at ss_hot and
+       ff_cold (sigma about 10 mA).
+     - Blocks ipk
+     - ``benches/pkdet_offset.py`` found the Vds loop's W10 L1 pair giving
+       7 to 12 mA of it. The pair is now W200 L2 on matched static sinks with
+       a sampled bias, the comparator pair low-Vt W32 L2: sigma 1.9 mA at
+       ss_hot, 2.6 mA at ff_cold.
+     - Rows ``ipk_pkdet_060_mismatch``, ``ipk_pkdet_088_mismatch`` and
+       ``ipk_pkdet_152_mismatch`` on ``blk_pkdet``, 20 samples at ss_hot and
+       ff_cold; the whole converter over 20 samples in ``make mismatch``.
+   * - C2
+     - A high threshold stops ``blk_pkdet`` instead of failing a row.
+     - Hides a miss
+     - Every ramp runs past 450 mA; PK is read from the end of the logic's
+       shortest blanking, and a PK still high there fails the run.
+     - The same rows, every sample printing a figure.
+   * - C3
+     - pswitch's strap estimate did not follow from its stated geometry.
+     - Efficiency and peak current untrustworthy
+     - A floorplan of both arrays in the cells' headers (outline, layers,
+       widths, via counts); VIN 21 and LX 15 mohm for pswitch, PGND 17 and
+       LX 12 mohm for nswitch, and the plate-to-plate capacitance. The
+       replica stays tapped at the pads, so the 36 mohm of pswitch's straps
+       sit inside the sense ratio.
+     - ``loop`` at tt with the new straps: see the README's results.
+   * - C4
+     - The driver held 0.1 mm2 of decoupling.
+     - Inflates the layout
+     - ``cells/decap.sp``, placed by the top on the same pins and included
+       by ``blk_drv``; 1 ohm of met3 in series damps the bond ringing.
+     - ``drv`` LVS against the schematic without it (``signoff/drv.toml``);
+       rows ``decap_droop``, ``decap_overshoot``, ``decap_ringing`` on
+       ``blk_drv``.
+   * - C5
+     - Two driver benches differed in VIN alone.
+     - Maintenance
+     - One deck, ``blk_drv``; the level-shifter rows pin ``at = {vin = 3.6}``.
+     - Rows ``drv_lv_deadtime_pn``, ``drv_lv_deadtime_np``, ``drv_lv_delay``.
+   * - C6
+     - zcd's start-up glitch ended 6 ns inside the shortest blanking.
+     - May end the off-phase at its start
+     - The loads start from VSS on a rail switched on after VG; NB sampled
+       while disabled. No glitch at any corner or sample.
+     - Rows ``zcd_glitch`` (every corner) and ``zcd_glitch_mismatch`` (20
+       samples at tt) on ``blk_zcd.t_ready_ns``, at most 31.25 ns.
+   * - C7
+     - A 1.8 V device in pkdet could be overstressed while disabled.
+     - Reliability
+     - The floor diode is gone with the NMOS mirror; zcd's VG pull-down is
+       now a 5 V device. Open: the level shifters' input inverters reach
+       2.06 V at ff_cold, coupled from the drawn driver's VIN wiring.
+     - Row ``stress_18v`` on ``start.stress_18v_max_v``, at most 1.98 V;
+       pending at ff_cold and ff_hot.
+   * - C8
+     - The loop's efficiency leaves out the logic's switching energy.
+     - Figure not fully honest
+     - Measured once from the logic as kit transistors: 32 pJ a pulse,
+       0.03 % of the output power at the loop's 2 us period.
+     - ``blk_logic_energy`` at tt (not in CI); stated beside the efficiency
+       in the README.
+   * - C9
+     - The on-time watchdog fired at the first edge of an on-phase after a
+       long off-phase.
+     - Blocks ipk at low VOUT
+     - Each watchdog compares only counts of its own phase.
+     - ``lowvout.ipk_ma`` and ``ton_ns`` at every corner (row
+       ``ipk_low_vout``); the logic bench's hand-overs after off-phases of
+       every length are pending with the logic bench.
+
+5. Review of the changed plan
+=============================
+
+A second review read the plan as changed after the first circuit. The table
+gives each finding and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Kelvin taps widen the corner spread by 3 mA at ss_hot and 7 mA at
+       ff_cold.
+     - Blocks ipk at ff_cold with mismatch
+     - The replica stays tapped at the pads; the 36 mohm of straps inside the
+       ratio come from pswitch's floorplan.
+     - ``blk_pkdet`` rows at ss_hot and ff_cold over 20 samples.
+   * - D2
+     - The low-VOUT row read the current when PK rises, not at PMOS
+       turn-off.
+     - Hides a near-miss
+     - A whole-circuit bench from VOUT 0.1 V; the R_S length centres the
+       nominal peaks between ss_hot at 1.45 V and ff_cold at 0.1 V.
+     - Row ``ipk_low_vout`` on ``lowvout.ipk_ma`` at every corner.
+   * - D3
+     - The mismatch target was set in percent at the wrong corner.
+     - Blocks the mismatch rows at ff_cold
+     - The sense loop's input-referred offset and each device's share are
+       printed by ``pkdet_offset`` and stated in ``cells/pkdet.sp``.
+     - ``blk_pkdet`` rows at ff_cold over 20 samples, sigma printed.
+   * - D4
+     - R_S at half its length is no catch.
+     - Blocks the faults check
+     - The planted fault puts R_S at twice its length.
+     - Fault ``rs_double_length`` on row ``ipk_pkdet``; its second entry on
+       the model's peak row is pending with the model.
+   * - D5
+     - The decoupling budget "VIN within 3.0 to 3.65 V" cannot hold at the
+       corners.
+     - A budget no corner meets
+     - Droop at most 0.35 V, overshoot at most 0.45 V, ringing under 50 mV
+       from 20 ns after each gate edge, against each corner's VIN.
+     - Rows ``decap_droop``, ``decap_overshoot``, ``decap_ringing`` on
+       ``blk_drv``.

@@ -10,7 +10,11 @@ are exactly one device with m = n, so they are written once, with the
 fingers' junction areas and perimeters averaged. Capacitors and every other
 line pass through unchanged.
 
-    merge_fingers.py EXTRACTED.spice OUT.spice
+Magic writes a subcircuit instance's inner net x1/n as x1_n. With --hierarchy
+x1,x2 such names are written x1.n again, so that a bench probes an inner net
+of the extracted block by its schematic name (v(xtop.x1.n)).
+
+    merge_fingers.py EXTRACTED.spice OUT.spice [--hierarchy x1,x2]
 """
 
 import re
@@ -40,6 +44,13 @@ def parse_device(line):
         if key not in params:
             raise MergeError(f"no {key} on '{line}'")
     return name, nets, model, params
+
+
+def rename(text, instances):
+    """Nets x1_n of the listed instances written as x1.n."""
+    for instance in instances:
+        text = re.sub(r"(?<![\w.])(%s)_(\w+)" % re.escape(instance), r"\1.\2", text)
+    return text
 
 
 def merge(text):
@@ -85,13 +96,17 @@ def merge(text):
 
 
 def main(argv):
+    instances = []
+    if len(argv) == 5 and argv[3] == "--hierarchy":
+        instances = [name for name in argv[4].split(",") if name]
+        argv = argv[:3]
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
             text = handle.read()
-        merged = merge(text)
+        merged = rename(merge(text), instances)
     except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

@@ -608,7 +608,7 @@ bridge sn3 PGND; tie sn3 t [expr {[param sn3 cx]+0.4}]
 set x_sense_drain [expr {[ring_left ap]-0.95-0.67}]
 set yk [expr {-$y_pmos-0.21}]
 foreach {tag w l} {sn1 0.67 8 sn2 0.42 20 sn4 0.42 20} {
-    device $tag $hv_p $w $l 1 [expr {$x_sense_drain-($l+0.29)/2.0}] $yk {VIN ngoff}
+    device $tag $hv_p $w $l 1 [expr {$x_sense_drain-($l+0.29)/2.0}] [expr {$yk-($w-0.42)/2.0}] {VIN ngoff}
     set yk [expr {[ring_bottom $tag]-0.95-[ring_half_height $hv_p 0.42]}]
     bridge $tag VIN
     via123 [ring_left $tag] [param $tag cy]

@@ -65,3 +65,10 @@ def test_garbled_width_fails():
 def test_missing_file_fails(tmp_path):
     assert merge_fingers.main(["merge", str(tmp_path / "none.spice"),
                                str(tmp_path / "out.spice")]) == 1
+
+
+def test_hierarchy_names_written_back():
+    text = ".subckt top A\nX0 xl_ind A xl_out xl_out sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends top\n"
+    out = merge_fingers.rename(merge_fingers.merge(text), ["xl"])
+    assert "X0 xl.ind A xl.out xl.out" in out or "X0 xl.out A xl.ind xl.out" in out
+    assert "xl_" not in out

@@ -41,10 +41,48 @@ Each note gives what failed, its cause and its fix. Open items are also on
 7. **Peak current of 223 mA reported at ff_cold for a pulse the run's end
    had cut.** The start measurement took the last, unfinished pulse. Fix: a
    pulse counts only once its PMOS has turned off inside the run.
+8. **Peak current read 10 to 15 mA high at every LX edge.** The benches took
+   the inductor current at the inductor's terminal, which includes the
+   current of the 2 pF across the winding; it rings at each LX edge (lowvout
+   at ff_cold: 297.6 mA at the terminal, 284.7 mA in the winding). Fix: the
+   benches read the winding current, i(Lout).
+9. **A 30 ns runt pulse after a long off-phase (lowvout at ss_hot).** The
+   on-time watchdog compared the low six bits of the phase timer, which still
+   held the off-phase's count at the first clock edge after a direct
+   hand-over. Fix: each watchdog compares only counts of its own phase. An
+   RTL run with off-phases of 60 to 199 cycles before a direct hand-over cut
+   three on-phases short before the fix and none after.
+10. **A second on-phase started at 266 mA, peak 425 mA (lowvout at ff_cold).**
+    The new peak detector's 10 uA sinks sat on the shared NB line; their
+    channel charge kicked NB by +33 mV at each enable and -24 mV at each
+    disable, recovering over about 100 ns. The disable kick landed as zcd
+    started, which then put out a ZC pulse 67 ns after ZCEN, past the
+    logic's shortest blanking, and the logic handed over to the PMOS with
+    the current still at 266 mA. Fix: pkdet samples NB while disabled and
+    holds it while enabled (and zcd likewise); NB now moves -4.5 to +12 mV.
+11. **The extracted driver made the whole-converter benches three times
+    slower** (start at tt 157 s, loop 19 CPU-minutes). Magic extracts each
+    finger as a device: 171 devices where the schematic has 45. Fix:
+    flow/merge_fingers.py writes parallel fingers as one device with m;
+    start at tt takes 76 s.
+12. **1.8 V devices saw 2.17 V (start at ff_cold).** zcd's VG pull-down, a
+    thin-oxide device with its source on PGND, had VDD on its gate while
+    PGND rang 0.2 V below VSS. Fix: a thick-oxide device. Open: the level
+    shifters' input inverters put out up to 2.06 V at ff_cold (VDD 1.98 V),
+    coupled from the VIN-domain wiring of the drawn driver; three times
+    stronger inverters left 2.05 V.
 
 ## bias
 
 No failure was met.
+
+## decap
+
+1. **VIN rang 190 mV peak to peak 20 ns after each gate edge (blk_drv,
+   tt).** The bare gate array leaves the bond inductance damped by the bonds'
+   0.1 ohm alone (decay time about 20 ns). Fix: 1 ohm of met3 in series with
+   the 300 pF; ringing 9 to 12 mV, droop 0.12 to 0.16 V, overshoot 0.20 to
+   0.23 V at every corner.
 
 ## fbcmp
 
@@ -99,23 +137,73 @@ No failure was met.
    stays open.
 
 5. **Sense current 159 uA at ff_cold against 150 uA (blk_pkdet).** The
-   replica is tapped at the VIN and LX pins, so the switch array's straps lie
-   outside it and the ratio is about 1780, not 2000. Open: a replica tapped on
-   the channel side needs pswitch ports for the taps.
-6. **Peak current spread 226 to 277 mA over 20 mismatch samples at tt
-   (start), where the budget allows 1.5 % of offset.** The Vds loop's gain
-   is only 29 dB and the comparator's pair is small. No row fails; open.
-
+   replica is tapped at the VIN and LX pins, so the straps lie outside it
+   and the ratio is about 1780, not 2000. Open: with the floor and its
+   mirror the VIN pin of pkdet carries 170 uA at the peak at ff_cold
+   (blk_pkdet), against a 160 uA budget.
+6. **Peak current spread of 8 to 10 mA sigma over mismatch.** The Vds loop's
+   W10 L1 pair (3.8 mV sigma each, 1.8 to 3.1 mA per mV of offset) gave 7 to
+   12 mA of it. Fix: a W200 L2 pair on matched static sinks, a low-Vt
+   comparator pair of W32 L2: 1.9 mA sigma at ss_hot and 2.6 mA at ff_cold
+   (blk_pkdet, 20 samples).
+7. **A larger pair with its NMOS mirror started too slowly.** With W50 L16
+   and a W4 L20 mirror the mirror's gate had to rise 2.4 V at 5 uA: the
+   loop output overshot to 3 V and PK fired 80 to 125 ns after PKEN. Fix:
+   the mirror replaced by two sinks on a static bias line.
+8. **Loop phase margin 25 to 28 deg (isense).** The W50 L16 pair put about
+   1.5 pF on the replica's drain. Fix: W200 L2 at 10 uA: 84 to 91 deg.
+9. **Loop output pinned at 0 V at zero current, 90 ns to recover.** With
+   static sinks nothing kept the pass device conducting. Fix: a floor source
+   into the replica's drain that returns M2's sink current and 2 uA more.
+10. **Threshold crept by 3 % over the first microsecond.** Large sinks on NB
+    (W20 L4, W50 L5) kicked NB by 60 to 70 mV at each enable; M2's current,
+    which the replica supplies besides the sense current, moved with NB.
+    Fix: sampled bias nbs, and the floor source fed from the same nbs, so
+    the two currents move together.
+11. **NB took 4.5 us to settle at wake-up (start at ss_hot).** A 2 pF hold
+    capacitor on nbs, charged from the 1 uA bias, was still rising when the
+    first pulse came. Fix: 0.5 pF and W10 L2 sinks; NB settles by 2 us.
+12. **Comparator trip 33 ns at 1.52 mA/ns at ss with resistors low (make
+    crossed).** A standard PMOS pair needs 1.18 V gate-source at ss and
+    -30 C, which left the tail source 43 mV at VDD 1.62 V. Fix: low-Vt pair
+    of the same area; 23 to 28 ns at every corner.
+13. **The offset bench took over 10 minutes a corner under signoff.** DC
+    sweeps run 18 times slower under the kit's HSPICE-compatible settings.
+    Fix: bisection of operating points; 12 s a corner.
+14. **The floor diode's gate could pass 1.8 V while disabled (C7).** Removed
+    with the NMOS mirror it served; the sense loop has no 1.8 V device on a
+    floating node (start prints the stress of its 1.8 V devices).
 ## zcd
 
 1. **Tripped at -6 mV, and turned the NMOS off at +22 mA at 0.1 mA/ns.** The
    common-gate pair at L=0.5 gave a stage gain of only 15. Fix: pair W20 L1,
    loads at L=2, second stage W=2, and the early offset set by the input
    device at W=20.8 against W=20.
-2. **ZC pulses high 20 to 40 ns after ZCEN rises.** The load's bias gate
-   slews down from VDD at 4 uA while the input gate is still rising. The
-   pulse ends 52 to 56 ns after ZCEN, inside the 62 ns minimum of the logic's
-   blanking but with little margin. Open.
+2. **ZC pulsed high 20 to 40 ns after ZCEN rose, ending 52 to 56 ns after
+   it (C6).** The loads' bias gate slewed down from VDD at 4 uA while VG was
+   still rising. Fix: the loads sit on a rail that is off while disabled, so
+   their gate starts at VSS; VG is driven up first and the rail comes on
+   1.5 to 2 ns later; the reference doubled to 8 uA. No pulse at any corner
+   or in 20 samples; VG settled 8.6 to 14.9 ns after ZCEN (blk_zcd).
+3. **blk_zcd could not run at any corner.** Its settle measure waited for VG
+   to fall back through the upper edge of its band. Fix: the last crossing
+   of the 1 mV band, and an error if VG is outside it at 110 ns.
+4. **Extra NB mirror units kicked NB up 40 mV at ZCEN.** Fix: zcd samples
+   NB while disabled and holds it on 0.4 pF, with two dummies taking back
+   the sink's switching charge.
+5. **A start-up timer on a long-channel NMOS varied 11 to 27 ns over
+   corners.** Fix: dropped; the loads start 1.5 to 2 ns after ZCEN.
+6. **VG's kick coupled DA up to 0.42 V while DA floated.** Fix: DA held low
+   by a 5 V device until the rail is on.
+7. **O rose to 2.26 V at ff_hot as PR stepped up.** Fix: a short P5 and
+   8 fF on O.
+8. **The first rail switch leaked 0.56 uA at ff_hot.** Fix: W16 L0.5,
+   0.21 uA.
+9. **The 1.8 V second stage saw 2.27 to 2.59 V with LX at -0.7 V.** Fix: a
+   native 5 V cascode above it and a 5 V DA pull-down.
+10. **The turn-off point spreads 13 to 18 mA sigma over mismatch (blk_zcd,
+    20 samples at tt).** The matched PMOS loads and input pair set it. No
+    row reads it; open against the +20 to -10 mA budget.
 
 ## drv
 
@@ -135,3 +223,23 @@ No failure was met.
    absent.** Every device is below threshold there and PG sits on the
    switch's capacitive divider. Above VIN 1.5 V it is under 0.1 mV. Open; it
    is below both switch thresholds.
+6. **Dead times tripled on the first extracted driver (pn 27.9 ns at
+   ss_hot).** The weak sense outputs carried long wires (24 fF on pgon,
+   25 fF on ngoff). Fix: the PG sense compacted, the NG sense moved beside
+   its go gate; pgon 4.2 fF, ngoff 6.7 fF.
+7. **Overlapping contacts at the corners of the kit's guard rings (152
+   mcon.2/ct.2 errors).** Fix: ring metal on two opposite sides only.
+8. **Abutted thin-oxide rings overlapped their tap contacts.** Fix: rings
+   0.5 um apart, joined on met1.
+9. **Thin-oxide gate pads under the met1 minimum area (m1.6).** Fix: pads
+   grown 0.12 um.
+10. **A 0.025 um notch beside vias on drain stripes (m1.2).** Fix: stripes
+    widened to 0.26 um where a via lands.
+11. **PON to PG 11 ns at ss_hot with VIN 3.6 V on the extracted driver.**
+    The drawn ngoff wire slowed the NG sense's weak pull-up. Fix: that
+    PMOS W0.42 to W0.67 at L8: 9.9 ns.
+12. **PON to PG 12.1 ns at ss_hot at its own VIN of 3.0 V, 10.3 ns at ff
+    with VDD 1.62 V and VIN 3.0 V (make crossed).** The same PMOS has the
+    least drive at VIN 3.0 V. At L4 it gave 9.5 ns at ss_hot, in a run on
+    the extracted netlist with that one device changed; drawn as W1.34 at
+    L8, the same strength, it breaks the n-well spacing of its stack. Open.
