@@ -10,8 +10,9 @@ microamps. The inductor (2.2 uH) and output capacitor (10 uF) are off chip.
 ## 1. Block diagram
 
 ```
- VIN ─┬─────────────────────────────┬──────────────┐
-      │  ┌───────┐ PG  ┌─────────┐  │ ┌──────────┐ │
+ VIN ─┬──────────┬──────────────────┬──────────────┐
+      │        decap (300 pF, 1 ohm) │ ┌──────────┐ │
+      │  ┌───────┐ PG  ┌─────────┐  │ │          │ │
       │  │       ├────►│ pswitch ├─┐└─┤ pkdet    │ │ replica and Vds loop
       │  │  drv  │     └─────────┘ │  │ ──► PK   │◄┼── VREF2
  PON ────►  LS   │                 ├─LX───────────┼─┴─ 2.2 uH ─ VOUT ─┬─ 10 uF ─┬─ 39 ohm
@@ -28,7 +29,13 @@ When VOUT falls below its target the feedback comparator raises SET, the
 logic turns the PMOS on, and the peak detector ends the on-phase at about
 250 mA. The NMOS then conducts until the zero-current detector trips. If SET
 still holds at that moment the next on-phase starts at once, with no clock in
-the path; otherwise both switches stay off and the clock stops.
+the path; otherwise both switches stay off and the clock stops. The decap
+block holds the VIN-to-PGND loop on the die at each hand-over.
+
+The driver is drawn (`layout/drv.tcl`, 96 x 64 um; `doc/drv_layout.png`) and
+is simulated extracted in every bench that contains it; the other blocks are
+schematics with junction areas and wire loads estimated from stated
+floorplans.
 
 The pins are listed in the table below.
 
@@ -46,74 +53,140 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-The table below was made by one whole run, `signoff run signoff/intapt.toml`
-from `.ci/run` on a clean clone, with every block as a schematic (estimated
-wire loads, junction areas) and the logic as the synthesised netlist: in
-d_cosim for loop and start, as kit transistors for standby and pdown. A range
-is the spread over every pulse or edge of the run. The limits are the
-specification's, except in the last five rows, which are the project's own
-rows for cases of the design review.
+The table below was made by one whole run of `.ci/run` on a clean clone
+(`signoff run` of `signoff/drv.toml`, then of `signoff/intapt.toml`). The
+logic runs as the synthesised netlist: in d_cosim for loop, start and lowvout,
+as kit transistors for standby and pdown. The source column says how the
+blocks were simulated: "extracted driver" is the whole converter with drv as
+its drawn and extracted netlist (capacitance, parallel fingers merged) and
+every other block as a schematic with junction areas and floorplan wire
+loads; "schematic" is a block bench with schematics only, except blk_drv,
+whose driver is extracted. A range is the spread over every pulse or edge.
+The limits are the specification's; the rows below the rule are the
+project's own, for cases of the design reviews and the crossed corners.
 
-| figure (bench) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| VOUT mean, V (loop) | 1.455 to 1.545 | 1.4997 | 1.4995 | 1.4996 | 1.5006 | 1.5001 |
-| efficiency, % (loop) | at least 75 | 88.05 | 88.87 | 88.33 | 87.89 | 86.97 |
-| stored-energy change, % of load energy (loop) | within 0.5 | 0.067 | 0.012 | -0.073 | -0.006 | 0.072 |
-| ripple, mV (loop, stretch) | at most 30 | 6.3 | 5.6 | 5.6 | 7.8 | 7.7 |
-| pulses per set (loop) | | 1 | 1 | 1 | 1 | 1 |
-| peak current, mA (start) | 200 to 300 | 249 to 250 | 227 to 228 | 218 | 286 to 287 | 280 to 282 |
-| peak current, 20 mismatch samples, mA (start) | 200 to 300 | 226 to 277 | | | | |
-| wake-up, us (start) | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
-| dead time pn, ns (start) | 2 to 15 | 6.71 | 7.27 | 9.03 | 3.19 to 3.20 | 4.68 to 4.70 |
-| dead time np, ns (start, direct hand-overs) | 2 to 15 | 4.42 | 5.14 | 6.50 | 2.99 | 3.93 |
-| standby current, uA (standby) | 8 at tt, 15 | 3.48 | 3.04 | 3.24 | 3.76 | 4.29 |
-| power-down current, uA (pdown) | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.81 |
-| gate drive with EN low, mV (pdown, both phases) | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
-| output current with EN low, uA (pdown) | at most 1 | 0.005 | 0.009 | 0.066 | 0.005 | 0.287 |
-| phase margin, deg (isense) | at least 45 | 90.8 | 93.0 | 92.0 | 90.8 | 90.8 |
-| peak current at 1.52 mA/ns, mA (blk_pkdet) | 200 to 300 | 246 | 229 | 222 | 278 | 276 |
-| dead time pn, VIN 3.6 V, ns (blk_drv_lv) | 2 to 15 | 4.57 | 4.24 | 7.73 | 3.27 | 5.15 |
-| dead time np, VIN 3.6 V, ns (blk_drv_lv) | 2 to 15 | 3.82 | 3.69 | 4.79 | 2.95 | 3.89 |
-| PON to PG, VIN 3.6 V, ns (blk_drv_lv) | at most 10 | 6.96 | 6.79 | 8.45 | 5.67 | 7.17 |
-| IBIAS pin with EN low, V (pdown) | at most 1.92 | 0.69 | 0.75 | 0.68 | 0.70 | 0.64 |
+| figure (bench) | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| VOUT mean, V (loop) | extracted driver | 1.455 to 1.545 | 1.4996 | 1.4996 | 1.4994 | 1.5005 | 1.4998 |
+| efficiency, % (loop) | extracted driver | at least 75 | 87.89 | 88.49 | 87.90 | 87.78 | 87.08 |
+| stored-energy change, % of load energy (loop) | extracted driver | within 0.5 | 0.017 | -0.042 | -0.053 | 0.031 | 0.049 |
+| ripple, mV (loop, stretch) | extracted driver | at most 30 | 6.3 | 6.0 | 5.4 | 7.6 | 6.9 |
+| pulses per set (loop) | extracted driver | | 1 | 1 | 1 | 1 | 1 |
+| peak current, VOUT 1.45 V, mA (start) | extracted driver | 200 to 300 | 239 to 241 | 224 to 225 | 211 to 214 | 268 to 270 | 260 to 261 |
+| peak current, 20 mismatch samples, mA (start) | extracted driver | 200 to 300 | 233 to 247 | | | | |
+| wake-up, us (start) | extracted driver | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
+| dead time pn, ns (start) | extracted driver | 2 to 15 | 8.07 to 8.09 | 8.97 to 8.98 | 13.06 to 13.08 | 4.44 to 4.45 | 7.53 to 7.54 |
+| dead time np, ns (start, direct hand-overs) | extracted driver | 2 to 15 | 5.60 to 5.61 | 6.55 | 8.23 | 3.77 | 4.93 to 4.94 |
+| standby current, uA (standby) | extracted driver | 8 at tt, 15 | 3.48 | 3.04 | 3.24 | STANDBY_FF_COLD | 4.38 |
+| power-down current, uA (pdown) | extracted driver | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.90 |
+| gate drive with EN low, mV (pdown, both phases) | extracted driver | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
+| output current with EN low, uA (pdown) | extracted driver | at most 1 | 0.002 | 0.003 | 0.060 | 0.012 | 0.287 |
+| phase margin, deg (isense) | schematic | at least 45 | 84.7 | 85.1 | 83.7 | 89.0 | 87.0 |
+| peak current from VOUT 0.1 V, mA (lowvout) | extracted driver | 200 to 300 | 255 to 258 | 239 to 240 | 231 to 233 | 284 to 287 | 278 to 280 |
+| current at PK, 0.88 mA/ns, mA (blk_pkdet) | schematic | 200 to 300 | 239.5 | 227.6 | 216.1 | 266.4 | 257.2 |
+| current at PK, 20 samples, 0.60 / 0.88 / 1.52 mA/ns, mA (blk_pkdet) | schematic | 200 to 300 | | | 205.0 to 211.6 / 212.2 to 218.8 / 229.5 to 235.5 | 254.2 to 262.7 / 260.8 to 269.3 / 273.6 to 281.8 | |
+| pkdet trip delay, 1.52 mA/ns, ns (blk_pkdet) | schematic | at most 25 at ss_cold | | 23.0 | | | |
+| PON to PG, VIN 3.6 V, ns (blk_drv) | extracted driver | at most 10 | 8.10 | 7.79 | 9.88 | 6.56 | 8.36 |
+| dead time pn / np, VIN 3.6 V, ns (blk_drv) | extracted driver | 2 to 15 | 7.17 / 4.80 | 6.72 / 4.61 | 9.70 / 6.00 | 4.53 / 3.73 | 7.55 / 4.89 |
+| PON to PG, VIN 3.0 V, VDD 1.62 V, ns (blk_drv) | extracted driver | at most 10 | 9.93 | 9.57 | **12.06** | 8.04 | **10.27** |
+| VIN droop / overshoot, V; ringing, mV (blk_drv) | extracted driver | 0.35 / 0.45; 50 | 0.13 / 0.21; 9.3 | 0.13 / 0.21; 9.9 | 0.12 / 0.20; 9.4 | 0.16 / 0.23; 12.1 | 0.14 / 0.21; 9.4 |
+| zcd ready after ZCEN, ns (blk_zcd; 20 samples at tt) | schematic | at most 31.25 | 12.2 (11.2 to 13.6) | 13.5 | 8.6 | 11.3 | 14.9 |
+| 1.8 V device stress, V (start) | extracted driver | at most 1.98 | 1.89 | 1.72 | 1.70 | **2.05** | **2.04** |
+| IBIAS pin with EN low, V (pdown) | extracted driver | at most 1.92 | 0.68 | 0.74 | 0.66 | 0.70 | 0.62 |
 
-The same run also printed V(SET), V(PK) and V(ZC) in standby and power-down
-below 0.1 mV at every corner, and the bias line's overshoot at EN rising
-below 0.01 mV (start). It ended `SIGNOFF OPEN`: the model, the logic bench
-and the logic's flow are not built yet, and their rows stand on the pending
-list with the drawn driver and the planted faults.
+The drawn driver alone (`signoff/drv.toml`, blk_drv with the driver extracted
+and both arrays and the decoupling as schematics) reads pn 4.53 to 13.01 ns and np
+3.73 to 8.10 ns over the five corners, with no DRC error and an LVS match; that
+configuration ends `SIGNOFF PASS`. In the whole converter the driver's wires
+lengthen both dead times by 1 to 4 ns against its schematic.
 
-Some block budgets are not met yet, though no row fails on them:
+The same run printed V(SET), V(PK) and V(ZC) in standby and power-down below
+0.1 mV at every corner and the bias line's overshoot at EN rising below
+0.01 mV (start). The efficiency leaves out the logic's own switching energy,
+which d_cosim does not model: run as kit transistors (`blk_logic_energy`,
+`signoff sim` at tt), the logic draws 32 pJ a pulse, 16 uW or 0.03 % of the
+output power at the loop's 2 us period. With the floorplan's straps (pswitch
+36 mohm, nswitch 29 mohm against 40 and 20 before) the efficiency at tt moved
+from 88.05 % (the first circuit) to 87.89 % (this run); the straps, the
+decoupling's damping resistor, the drawn driver and both detectors changed
+together, and the strap change alone is worth about 0.05 points by I2R
+arithmetic. The run ended `SIGNOFF OPEN`: the model, the logic bench and
+reset test, the logic's flow and the logic's fault are not built yet, and two
+project rows are open (bold above): the 1.8 V stress at the ff corners and
+PON to PG at VIN 3.0 V. `signoff/pending` gives their reasons.
+
+### Peak current over mismatch and output voltage
+
+The peak detector's offset, device by device (`pkdet_offset`, `signoff sim`
+at each corner): 2.3 mA sigma at ss_hot and 3.4 mA at ff_cold, 1.5 mV at the
+sense loop's input; the loop's matched sinks and its common-gate pair give
+most of it (shares in `cells/pkdet.sp`). Over 20 mismatch samples `blk_pkdet`
+reads a sigma of 1.8 mA at ss_hot and 2.5 mA at ff_cold (this run). The
+whole converter over the same samples, `make mismatch` (20 samples of start
+and lowvout at ss_hot and ff_cold, 122 CPU-minutes, 16 minutes on 8 cores),
+MISMATCH_TEXT
+
+### Crossed corners
+
+`make crossed` runs the block benches once at the crossings that the
+specification's ranges allow (`signoff sim benches/crossed.toml blk_bias
+blk_fbcmp blk_fbcmp_pulse blk_zcd blk_pkdet blk_drv isense --corner
+ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_lv_hv`; 4.4 CPU-minutes, 2
+minutes 43 s on 2 cores). The bias, the feedback comparator, the
+zero-current detector, the sense loop's stability and the decoupling met
+every row and block budget at all five crossings. The peak detector's
+current at PK spans 202 mA (ff with passives high, 0.60 mA/ns) to 287 mA (ss
+with passives low, 1.52 mA/ns); before its comparator pair was made low-Vt
+it tripped at 304 mA there, because the pair left its tail source 43 mV at
+VDD 1.62 V and -30 C. The project row `pkdet_delay_ss_cold` holds that
+comparator's delay at ss_cold. PON to PG reads 10.27 ns (ff_hot_lv) and
+10.28 ns (ff_rc_high) at VIN 3.0 V, the case that row `drv_delay_vin_low`
+keeps open.
+
+### Block budgets not met
+
+Some block budgets are not met, though no row fails on them:
 
 | block budget | budget | measured | run |
 |---|---|---|---|
 | fbcmp offset, 3 sigma at FB/3 | 5 mV | 7.4 mV | 30 mismatch samples of the comparator alone at tt, a deck not kept in the project |
-| pkdet sense current at the peak | 150 uA | 159 uA at ff_cold | blk_pkdet |
-| peak current over mismatch | 1.5 % offset | 226 to 277 mA | start, 20 samples at tt |
-| gate drive power | 0.1 mW | 0.28 mW (0.55 nJ a cycle) | blk_drv at tt, at the loop's 500 kHz |
+| pkdet sense current at the peak | 160 uA | 170 uA at ff_cold (VIN pin, with the floor) | blk_pkdet |
+| pkdet trip delay | 12 to 25 ns | 23 to 28 ns | blk_pkdet, five corners |
+| zcd turn-off current over mismatch | +20 to -10 mA | -37 to +27 mA at 0.68 mA/ns (sigma 18 mA) | blk_zcd, 20 samples at tt |
+| gate drive power | 0.1 mW | 0.27 mW at tt (0.55 nJ a cycle) | blk_drv at tt, at the loop's 500 kHz |
 
 `doc/failures.md` lists these with the other design failures.
 
-Each bench's CPU time at tt, one thread (`signoff sim`, user time): loop
-5.5 min, start 0.7 min (each of its 20 mismatch samples the same), standby
-1.7 min, pdown 0.5 min, isense 1 s. The whole of `.ci/run` on a clean
-clone (tests and the whole sign-off run) took 61 CPU-minutes, 13 minutes on
-8 cores.
+### Cost
+
+CPU time of one run at tt, one thread (`signoff sim`, user time): loop
+about 6 min, start 1.3 min (each of its 20 mismatch samples the same),
+lowvout 1.1 min, standby 2 min, pdown 1 min, blk_pkdet 15 s (each of its 40
+samples the same), blk_zcd 13 s (20 samples), blk_drv 20 s, isense 1 s,
+pkdet_offset 12 s, blk_logic_energy 2 min. The whole of `.ci/run` on a clean
+clone CI_COST
 
 ## 3. Commands
 
     make sim      # build the logic, then run the whole loop at tt and print its figures
-    make check    # the measurement tests, then the whole sign-off run
+    make check    # the measurement tests, then the whole sign-off run of every configuration
 
 `make bench BENCH=start CORNER=ss_hot` runs one bench at one corner. CI runs
 `.ci/run`, which installs what the project uses and calls `make check`.
+Outside CI, `make crossed` runs the block benches at the crossed corners
+(`benches/crossed.toml`), `make mismatch` the whole converter's peak current
+over 20 mismatch samples at ss_hot and ff_cold (`benches/mismatch.toml`),
+`make layout` builds the drawn driver and its merged extracted netlist, and
+`make png` its picture.
 
 The project needs the `signoff` command, the sign-off tool installed on the
-design machines. `make check` ends with its verdict, and only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list. Other tools used: ngspice 45 with d_cosim and Icarus
-Verilog, Yosys with its slang front end, Python 3 with NumPy and pytest, and
-the SKY130 kit under `$PDK_ROOT`.
+design machines. `make check` runs `signoff run` on `signoff/drv.toml` and
+then on `signoff/intapt.toml`, and ends with the macro's verdict; only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list. Other tools used: ngspice 45 with d_cosim
+and Icarus Verilog, Yosys with its slang front end, Magic, Netgen and KLayout
+for the drawn driver, Python 3 with NumPy and pytest, and the SKY130 kit under
+`$PDK_ROOT`.
 
 ## 4. Layout of the repository
 
@@ -121,9 +194,10 @@ the SKY130 kit under `$PDK_ROOT`.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `intapt.sp` is the top the benches include |
 | rtl/ | `pfm_ctrl.sv`, the control logic |
-| flow/ | synthesis script and the generator of the logic's transistor view |
+| layout/ | `drv.tcl`, the Magic script that draws the driver, and its picture script |
+| flow/ | synthesis script, the generator of the logic's transistor view, the finger merge of the extracted driver |
 | tb/ | the d_cosim shell around the synthesised netlist |
-| benches/ | ngspice benches, `board.sp` (off-chip parts), `measure.py` |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurements; their inputs in `tests/cases/` |
-| doc/ | design review table, design failures |
+| benches/ | ngspice benches, `board.sp` (off-chip parts), `measure.py`, `pkdet_offset.py`, the crossed-corner and mismatch configurations |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| tests/ | tests of the measurements and generators; their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | design review table, design failures, the driver's layout picture |
