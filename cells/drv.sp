@@ -8,7 +8,7 @@
 * Loads (blk_drv_qg, tt): pswitch gate 88 pC over 0..3.3 V (27 pF equivalent),
 * 76 pC with full Vds; nswitch 53 pC (16 pF), 45 pC; 66..101 pC and 40..59 pC
 * over the five corners.
-* blk_drv, tt: dead time pn 5.5 ns, np 4.3 ns; PG edges 2.0/2.4 ns, NG 1.3/1.4 ns;
+* blk_drv, tt, schematic of the first circuit: dead time pn 5.5 ns, np 4.3 ns; PG edges 2.0/2.4 ns, NG 1.3/1.4 ns;
 * 0.55 nJ a switching cycle, 0.47 nJ of it the switch gates.
 
 * ---------------------------------------------------------------------------
@@ -57,12 +57,15 @@ XLSP PON lp lpb VIN VDD VSS drv_ls
 XLSN NON ln lnb VIN VDD VSS drv_ls
 
 * gate sense, skewed inverters; the weak long device of each sets the dead time
-* (blk_drv: pn 3.1 ns at ff_cold to 9.1 ns at ss_hot, np 2.9 to 6.3 ns)
-* NG sense: strong NMOS trips just above Vtn, weak long PMOS (W0.67 L8 and 2 x L20) delays ngoff rising.
-* W0.67 rather than 0.42: the drawn ngoff wire made PON to PG 11 ns at ss_hot with VIN 3.6 V
-XSN1 ngoff NG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.67 L=8
+* (blk_drv on the extracted driver, five corners, VIN at the corner and 3.6 V:
+* pn 4.5 ns at ff_cold to 13.0 ns at ss_hot, np 2.3 to 5.0 ns)
+* NG sense: strong NMOS trips just above Vtn, weak long PMOS (W0.67 L6 and 2 x W0.42 L8) delays ngoff rising.
+* Sized on the extracted driver between its two ends: PON to PG at VIN 3.0 V, VDD 1.62 V, ss_hot
+* (9.0 ns of 10; with L8 and 2 x L20 it was 12.1 ns) and dead time np at VIN 3.6 V, ff_cold
+* (2.3 ns of at least 2). Lengths of 6 um and up keep each gate under the drawn NG strap.
+XSN1 ngoff NG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.67 L=6
 + ad=0.19 as=0.19 pd=1.92 ps=1.92 nrd=0.43 nrs=0.43
-XSN2 ngoff NG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=2
+XSN2 ngoff NG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 m=2
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XSN3 ngoff NG PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097

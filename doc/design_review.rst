@@ -206,14 +206,19 @@ covers it.
      - Reliability
      - The floor diode is gone with the NMOS mirror; zcd's VG pull-down is
        now a 5 V device. Open: the level shifters' input inverters reach
-       2.06 V at ff_cold, coupled from the drawn driver's VIN wiring.
+       2.05 V at ff_cold, each output stepping 20 to 75 mV past its rail for
+       about 20 ps as its own input edge passes through the gate-drain
+       capacitance; with the limit equal to VDD at the ff corners, three
+       attempts (stronger inverters, more load, an input RC) left 2.01 to
+       2.05 V (doc/failures.md).
      - Row ``stress_18v`` on ``start.stress_18v_max_v``, at most 1.98 V;
        pending at ff_cold and ff_hot.
    * - C8
      - The loop's efficiency leaves out the logic's switching energy.
      - Figure not fully honest
-     - Measured once from the logic as kit transistors: 32 pJ a pulse,
-       0.03 % of the output power at the loop's 2 us period.
+     - Measured once from the logic as kit transistors: 20.6 pJ a pulse,
+       0.018 % of the output power at the loop's 2 us period (32 pJ before
+       the bench's clock edges were resolved; doc/failures.md).
      - ``blk_logic_energy`` at tt (not in CI); stated beside the efficiency
        in the README.
    * - C9

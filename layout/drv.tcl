@@ -601,13 +601,14 @@ via3 [expr {$x_ring+0.475}] $y_pgoff
 set x_right [expr {$x_ring+1.1}]
 
 # NG sense beside the first NG stage, next to the go gate that uses ngoff:
-# strong NMOS in the NMOS row, weak PMOS W0.67 L8 and 2 x L20 stacked under the
-# channel, drains on the right against the go gate
+# strong NMOS in the NMOS row, weak PMOS W0.67 L6 and 2 x W0.42 L8 stacked under
+# the channel, drains on the right against the go gate; the NG strap comes down
+# at x_sense_gate, which lies over every gate only while each is 5.7 um or longer
 device sn3 $hv_n 3 0.5 1 [expr {$x_sense_nmos+1.065}] [expr {-($y_nmos-1.5)}] {ngoff PGND}
 bridge sn3 PGND; tie sn3 t [expr {[param sn3 cx]+0.4}]
 set x_sense_drain [expr {[ring_left ap]-0.95-0.67}]
 set yk [expr {-$y_pmos-0.21}]
-foreach {tag w l} {sn1 0.67 8 sn2 0.42 20 sn4 0.42 20} {
+foreach {tag w l} {sn1 0.67 6 sn2 0.42 8 sn4 0.42 8} {
     device $tag $hv_p $w $l 1 [expr {$x_sense_drain-($l+0.29)/2.0}] [expr {$yk-($w-0.42)/2.0}] {VIN ngoff}
     set yk [expr {[ring_bottom $tag]-0.95-[ring_half_height $hv_p 0.42]}]
     bridge $tag VIN

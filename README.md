@@ -104,8 +104,8 @@ The same run printed V(SET), V(PK) and V(ZC) in standby and power-down below
 0.1 mV at every corner and the bias line's overshoot at EN rising below
 0.01 mV (start). The efficiency leaves out the logic's own switching energy,
 which d_cosim does not model: run as kit transistors (`blk_logic_energy`,
-`signoff sim` at tt), the logic draws 32 pJ a pulse, 16 uW or 0.03 % of the
-output power at the loop's 2 us period. With the floorplan's straps (pswitch
+`signoff sim` at tt), the logic draws 20.6 pJ a pulse, 10.3 uW or 0.018 % of
+the output power at the loop's 2 us period. With the floorplan's straps (pswitch
 36 mohm, nswitch 29 mohm against 40 and 20 before) the efficiency at tt moved
 from 88.05 % (the first circuit) to 87.89 % (this run); the straps, the
 decoupling's damping resistor, the drawn driver and both detectors changed
@@ -123,25 +123,33 @@ sense loop's input; the loop's matched sinks and its common-gate pair give
 most of it (shares in `cells/pkdet.sp`). Over 20 mismatch samples `blk_pkdet`
 reads a sigma of 1.8 mA at ss_hot and 2.5 mA at ff_cold (this run). The
 whole converter over the same samples, `make mismatch` (20 samples of start
-and lowvout at ss_hot and ff_cold, 122 CPU-minutes, 16 minutes on 8 cores),
-MISMATCH_TEXT
+and lowvout at ss_hot and ff_cold with the extracted driver, 173 CPU-minutes,
+46 minutes with four jobs), reads 206.6 to 219.2 mA at ss_hot and 262.0 to
+277.1 mA at ff_cold from VOUT 1.45 V (start; sigma of the sample means 2.4
+and 3.6 mA), and 226.0 to 237.5 mA and 277.1 to 293.4 mA from VOUT 0.1 V
+(lowvout; 2.0 and 3.4 mA): every pulse of every sample lies inside 205 to
+295 mA, the window with 5 mA to spare. That run is outside CI; its rows are
+in `benches/mismatch.toml`.
 
 ### Crossed corners
 
 `make crossed` runs the block benches once at the crossings that the
 specification's ranges allow (`signoff sim benches/crossed.toml blk_bias
 blk_fbcmp blk_fbcmp_pulse blk_zcd blk_pkdet blk_drv isense --corner
-ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_lv_hv`; 4.4 CPU-minutes, 2
-minutes 43 s on 2 cores). The bias, the feedback comparator, the
-zero-current detector, the sense loop's stability and the decoupling met
-every row and block budget at all five crossings. The peak detector's
-current at PK spans 202 mA (ff with passives high, 0.60 mA/ns) to 287 mA (ss
-with passives low, 1.52 mA/ns); before its comparator pair was made low-Vt
-it tripped at 304 mA there, because the pair left its tail source 43 mV at
-VDD 1.62 V and -30 C. The project row `pkdet_delay_ss_cold` holds that
-comparator's delay at ss_cold. PON to PG reads 10.27 ns (ff_hot_lv) and
-10.28 ns (ff_rc_high) at VIN 3.0 V, the case that row `drv_delay_vin_low`
-keeps open.
+ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_lv_hv`; 5.3 CPU-minutes, 1
+minute 54 s with three jobs, on the driver as committed). The bias, the
+feedback comparator, the zero-current detector, the sense loop's stability
+and the decoupling met every row and block budget at all five crossings.
+The peak detector's current at PK spans 202 mA (ff with passives high,
+0.60 mA/ns) to 287 mA (ss with passives low, 1.52 mA/ns); before its
+comparator pair was made low-Vt it tripped at 304 mA there, because the pair
+left its tail source 43 mV at VDD 1.62 V and -30 C. The project row
+`pkdet_delay_ss_cold` holds that comparator's delay at ss_cold; at the
+crossings it reads 23.3 to 28.9 ns (ff with passives high), over the 25 ns
+block budget at two of them (see the table below). PON to PG at VIN 3.0 V
+and VDD 1.62 V read 10.27 ns (ff_hot_lv) and 10.28 ns (ff_rc_high) before
+the NG sense's pull-up was made 1.7 times stronger, and 7.10 to 7.83 ns
+after (row `drv_delay_vin_low`, now met at every corner).
 
 ### Block budgets not met
 

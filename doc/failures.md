@@ -68,9 +68,35 @@ Each note gives what failed, its cause and its fix. Open items are also on
 12. **1.8 V devices saw 2.17 V (start at ff_cold).** zcd's VG pull-down, a
     thin-oxide device with its source on PGND, had VDD on its gate while
     PGND rang 0.2 V below VSS. Fix: a thick-oxide device. Open: the level
-    shifters' input inverters put out up to 2.06 V at ff_cold (VDD 1.98 V),
-    coupled from the VIN-domain wiring of the drawn driver; three times
-    stronger inverters left 2.05 V.
+    shifters' input inverters put out up to 2.05 V at ff_cold (VDD 1.98 V).
+    Cause, from the node waveforms of start at ff_cold: each inverter's
+    output steps past its rail by 20 to 75 mV for about 20 ps while its own
+    input switches, as the input edge (PON and NON from the logic's buf_2,
+    under 50 ps) passes through the gate-drain capacitance before the
+    opposite device conducts; no VIN-domain node is involved. Every CMOS
+    node with a finite edge does this, and the row's limit equals the ff
+    corners' VDD, so it cannot be met by sizing. Three attempts on the
+    extracted driver, start at ff_cold: inverters three times stronger,
+    2.05 V (the coupling grows with them); 10 fF more on each input node,
+    2.014 V; that and 5 kohm in series with each shifter's input, 2.017 V,
+    now from the next stage's own feed-forward. None is kept (each costs
+    delay and none meets the row); the row stays open at 2.05 V.
+13. **Standby current 22.9 uA at ff_cold against 15 uA (the clean-clone
+    run of the drawn driver), with SET averaging 0.15 V in the window.**
+    Runs of the logic alone as kit transistors showed the wake-up count
+    ending after 93 gated-clock edges at ff_cold and 106 at tt, where 130
+    are due: the counter skipped states. The clock source was a PULSE with
+    1 ns edges, whose two corners are the only breakpoints, and at chgtol
+    1e-13 the integrator took 0.4 ns steps straight across each edge; the
+    flops' master and slave then switched in the same step and raced
+    through. A numerical fault, not the circuit's: at chgtol 1e-14 the count
+    was 114, and a buffer after the clock gate (clkbuf_16) made it 64.
+    Fix: in the standby and logic-energy benches the clock is a
+    piecewise-linear source with a point at each quarter of its edges, so
+    the integrator restarts with short steps on every edge: 130 edges at
+    ff_cold and ready at 4.251 us, as in a reference run at chgtol 1e-15
+    that took 2.7 times the CPU time, and in 28 % less CPU time than before. Note 6 may have been the same fault;
+    its case was not run again with the old clock gate.
 
 ## bias
 
@@ -242,4 +268,10 @@ No failure was met.
     with VDD 1.62 V and VIN 3.0 V (make crossed).** The same PMOS has the
     least drive at VIN 3.0 V. At L4 it gave 9.5 ns at ss_hot, in a run on
     the extracted netlist with that one device changed; drawn as W1.34 at
-    L8, the same strength, it breaks the n-well spacing of its stack. Open.
+    L8, the same strength, it breaks the n-well spacing of its stack, and
+    drawn at L5 its guard ring landed on the NG strap (VIN shorted to NG).
+    Fix: the whole sense pull-up 1.7 times stronger at lengths that keep
+    each gate under the NG strap, W0.67 L6 and two W0.42 L8 in place of L8
+    and two L20: on the extracted driver (blk_drv, five corners) PON to PG
+    9.0 ns at ss_hot with VIN 3.0 V and the np dead time 2.3 ns at ff_cold
+    with VIN 3.6 V, its other end (at least 2 ns).
