@@ -19,17 +19,7 @@ Vml  vdd  vddl 0
 
 * stimulus
 Ven  en_s  0 PWL(0 0 0.2u 0 0.201u {vdd})
-* The clock as a piecewise-linear source with a point at each quarter of
-* its 1 ns edges: each point is a breakpoint, where the integrator restarts
-* with short steps just as the clock crosses the logic's thresholds. As a
-* PULSE, with its two corners only, the integrator stepped 0.4 ns across an
-* edge at chgtol 1e-13, and the counter flops raced through: in runs of the
-* logic alone the wake-up count ended after 93 gclk edges at ff_cold and 106
-* at tt instead of 130 (at chgtol 1e-14, 114 at ff_cold). With the points:
-* 130 at ff_cold, as at chgtol 1e-15, in 28% less CPU time than before.
-Vclk clk_s 0 PWL(0 0 0.25n {0.25*vdd} 0.5n {0.5*vdd} 0.75n {0.75*vdd} 1n {vdd}
-+ 15.625n {vdd} 15.875n {0.75*vdd} 16.125n {0.5*vdd} 16.375n {0.25*vdd} 16.625n 0
-+ 31.25n 0) r=0
+Vclk clk_s 0 PULSE(0 {vdd} 0 1n 1n 14.625n 31.25n)
 Vset set_s 0 PWL(0 0 7u 0 7.001u {vdd} 7.15u {vdd} 7.151u 0)
 Ren  en_s  en  50
 Rclk clk_s clk 50
@@ -52,8 +42,9 @@ Cnon   non   0 10f
 Cpken  pken  0 10f
 Czcen  zcen  0 10f
 
-* Gear and KLU, as the standby bench: the kit cells are a large matrix
-.options method=gear chgtol=1e-13
+* Gear and KLU, as the standby bench: the kit cells are a large matrix;
+* chgtol 1e-15 for their fC nodes (see the standby bench)
+.options method=gear chgtol=1e-15
 .options klu
 
 .control

@@ -16,17 +16,7 @@ Vsup_dd  sup_dd   0 {vdd}
 Vref1    ref1_src 0 0.5
 Vref2    ref2_src 0 0.4
 Ven      en_src   0 PULSE(0 {vdd} 0.2u 1n 1n 1 2)
-* The clock as a piecewise-linear source with a point at each quarter of
-* its 1 ns edges: each point is a breakpoint, where the integrator restarts
-* with short steps just as the clock crosses the logic's thresholds. As a
-* PULSE, with its two corners only, the integrator stepped 0.4 ns across an
-* edge at chgtol 1e-13, and the counter flops raced through: in runs of the
-* logic alone the wake-up count ended after 93 gclk edges at ff_cold and 106
-* at tt instead of 130 (at chgtol 1e-14, 114 at ff_cold). With the points:
-* 130 at ff_cold, as at chgtol 1e-15, in 28% less CPU time than before.
-Vclk clk_src 0 PWL(0 0 0.25n {0.25*vdd} 0.5n {0.5*vdd} 0.75n {0.75*vdd} 1n {vdd}
-+ 15.625n {vdd} 15.875n {0.75*vdd} 16.125n {0.5*vdd} 16.375n {0.25*vdd} 16.625n 0
-+ 31.25n 0) r=0
+Vclk     clk_src  0 PULSE(0 {vdd} 0 1n 1n 14.625n 31.25n)
 
 Xdut vin vdd 0 pgnd lx fb vref1 vref2 ibias en clk intapt
 
@@ -35,9 +25,14 @@ Vhold    hold 0 1.6
 Rhold    hold vout 0.01
 
 * Gear integration: trapezoidal stalls in the ss corners' idle stretches.
-* chgtol 1e-13 takes half the time points for the same figures (start at tt:
-* peak current within 0.7 mA, dead time within 0.02 ns of chgtol 1e-14).
-.options method=gear chgtol=1e-13
+* chgtol 1e-15: the kit cells' nodes hold 2 to 5 fC, and the step control
+* must see an error well below that. At 1e-13 (the converter benches' value,
+* where the logic runs in d_cosim) the integrator stepped 0.3 to 0.4 ns
+* across each clock edge, the counter flops raced through, and the wake-up
+* count ended after 93 to 114 gated-clock edges instead of 130, differently
+* from run to run; at 1e-14 after 114 at ff_cold. At 1e-15, in runs of the
+* logic alone, 130 edges and ready at 4.251 us at ff_cold and at ss_hot.
+.options method=gear chgtol=1e-15
 * KLU: the kit cells of the logic make a 9600-equation matrix, which KLU
 * factors three times faster than the default solver
 .options klu

@@ -81,22 +81,23 @@ Each note gives what failed, its cause and its fix. Open items are also on
     2.014 V; that and 5 kohm in series with each shifter's input, 2.017 V,
     now from the next stage's own feed-forward. None is kept (each costs
     delay and none meets the row); the row stays open at 2.05 V.
-13. **Standby current 22.9 uA at ff_cold against 15 uA (the clean-clone
-    run of the drawn driver), with SET averaging 0.15 V in the window.**
-    Runs of the logic alone as kit transistors showed the wake-up count
-    ending after 93 gated-clock edges at ff_cold and 106 at tt, where 130
-    are due: the counter skipped states. The clock source was a PULSE with
-    1 ns edges, whose two corners are the only breakpoints, and at chgtol
-    1e-13 the integrator took 0.4 ns steps straight across each edge; the
-    flops' master and slave then switched in the same step and raced
-    through. A numerical fault, not the circuit's: at chgtol 1e-14 the count
-    was 114, and a buffer after the clock gate (clkbuf_16) made it 64.
-    Fix: in the standby and logic-energy benches the clock is a
-    piecewise-linear source with a point at each quarter of its edges, so
-    the integrator restarts with short steps on every edge: 130 edges at
-    ff_cold and ready at 4.251 us, as in a reference run at chgtol 1e-15
-    that took 2.7 times the CPU time, and in 28 % less CPU time than before. Note 6 may have been the same fault;
-    its case was not run again with the old clock gate.
+13. **Standby current 22.9 uA at ff_cold, then 21.4 uA at ss_hot, against
+    15 uA (clean-clone runs), with BOOST high in the window.** Runs of the
+    logic alone as kit transistors showed the wake-up count ending after 93
+    gated-clock edges at ff_cold and 106 at tt, where 130 are due: the
+    counter skipped states. At chgtol 1e-13 the integrator took 0.3 to
+    0.4 ns steps straight across each clock edge, and the flops' master and
+    slave switched in the same step. A numerical fault, not the circuit's:
+    the same deck with more vectors saved read 2.97 uA at ss_hot, the count
+    changed from run to run, and at chgtol 1e-14 it was still 114 at
+    ff_cold. A clock with breakpoints through each edge gave 130 at ff_cold
+    but not at ss_hot; a clkbuf_16 after the clock gate, tried at 1e-13,
+    gave 64, and was not kept. Fix: chgtol 1e-15 in the two benches that run the
+    logic as kit transistors (standby, blk_logic_energy): 130 edges and
+    ready at 4.251 us at ff_cold and at ss_hot, for twice the CPU time
+    (29 CPU-minutes for the logic alone at ff_cold).
+    Note 6 may have been the same fault; its case was not run again with
+    the old clock gate.
 
 ## bias
 
