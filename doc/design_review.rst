@@ -216,9 +216,9 @@ covers it.
    * - C8
      - The loop's efficiency leaves out the logic's switching energy.
      - Figure not fully honest
-     - Measured once from the logic as kit transistors: 20.6 pJ a pulse,
-       0.018 % of the output power at the loop's 2 us period (32 pJ before
-       the bench's clock edges were resolved; doc/failures.md).
+     - Measured once from the logic as kit transistors: 24.3 pJ a pulse,
+       0.021 % of the output power at the loop's 2 us period (32 pJ at the
+       bench's earlier tolerance, which let the flops race; doc/failures.md).
      - ``blk_logic_energy`` at tt (not in CI); stated beside the efficiency
        in the README.
    * - C9

@@ -53,8 +53,9 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-The table below was made by one whole run of `.ci/run` on a clean clone
-(`signoff run` of `signoff/drv.toml`, then of `signoff/intapt.toml`). The
+The table below was made by one whole run of `.ci/run` on a clean clone of
+commit 8aeda02 (`signoff run` of `signoff/drv.toml`, then of
+`signoff/intapt.toml`). The
 logic runs as the synthesised netlist: in d_cosim for loop, start and lowvout,
 as kit transistors for standby and pdown. The source column says how the
 blocks were simulated: "extracted driver" is the whole converter with drv as
@@ -68,52 +69,59 @@ project's own, for cases of the design reviews and the crossed corners.
 | figure (bench) | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | VOUT mean, V (loop) | extracted driver | 1.455 to 1.545 | 1.4996 | 1.4996 | 1.4994 | 1.5005 | 1.4998 |
-| efficiency, % (loop) | extracted driver | at least 75 | 87.89 | 88.49 | 87.90 | 87.78 | 87.08 |
-| stored-energy change, % of load energy (loop) | extracted driver | within 0.5 | 0.017 | -0.042 | -0.053 | 0.031 | 0.049 |
+| efficiency, % (loop) | extracted driver | at least 75 | 87.89 | 88.46 | 88.00 | 87.79 | 87.08 |
+| stored-energy change, % of load energy (loop) | extracted driver | within 0.5 | 0.006 | -0.008 | -0.160 | 0.020 | 0.052 |
 | ripple, mV (loop, stretch) | extracted driver | at most 30 | 6.3 | 6.0 | 5.4 | 7.6 | 6.9 |
 | pulses per set (loop) | extracted driver | | 1 | 1 | 1 | 1 | 1 |
-| peak current, VOUT 1.45 V, mA (start) | extracted driver | 200 to 300 | 239 to 241 | 224 to 225 | 211 to 214 | 268 to 270 | 260 to 261 |
+| peak current, VOUT 1.45 V, mA (start) | extracted driver | 200 to 300 | 238 to 241 | 224 to 225 | 211 to 212 | 270 to 271 | 261 to 263 |
 | peak current, 20 mismatch samples, mA (start) | extracted driver | 200 to 300 | 233 to 247 | | | | |
 | wake-up, us (start) | extracted driver | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
-| dead time pn, ns (start) | extracted driver | 2 to 15 | 8.07 to 8.09 | 8.97 to 8.98 | 13.06 to 13.08 | 4.44 to 4.45 | 7.53 to 7.54 |
-| dead time np, ns (start, direct hand-overs) | extracted driver | 2 to 15 | 5.60 to 5.61 | 6.55 | 8.23 | 3.77 | 4.93 to 4.94 |
-| standby current, uA (standby) | extracted driver | 8 at tt, 15 | 3.48 | 3.04 | 3.24 | STANDBY_FF_COLD | 4.38 |
+| dead time pn, ns (start) | extracted driver | 2 to 15 | 8.07 to 8.09 | 8.97 to 8.99 | 13.07 to 13.08 | 4.44 | 7.53 to 7.54 |
+| dead time np, ns (start, direct hand-overs) | extracted driver | 2 to 15 | 3.45 | 4.02 | 5.07 to 5.08 | 2.34 | 3.07 to 3.08 |
+| standby current, uA (standby) | extracted driver | 8 at tt, 15 | 3.20 | 2.97 | 2.99 | 3.50 | 4.28 |
 | power-down current, uA (pdown) | extracted driver | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.90 |
 | gate drive with EN low, mV (pdown, both phases) | extracted driver | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
 | output current with EN low, uA (pdown) | extracted driver | at most 1 | 0.002 | 0.003 | 0.060 | 0.012 | 0.287 |
 | phase margin, deg (isense) | schematic | at least 45 | 84.7 | 85.1 | 83.7 | 89.0 | 87.0 |
-| peak current from VOUT 0.1 V, mA (lowvout) | extracted driver | 200 to 300 | 255 to 258 | 239 to 240 | 231 to 233 | 284 to 287 | 278 to 280 |
+| peak current from VOUT 0.1 V, mA (lowvout) | extracted driver | 200 to 300 | 256 to 258 | 238 to 240 | 230 to 231 | 284 to 286 | 278 to 279 |
 | current at PK, 0.88 mA/ns, mA (blk_pkdet) | schematic | 200 to 300 | 239.5 | 227.6 | 216.1 | 266.4 | 257.2 |
 | current at PK, 20 samples, 0.60 / 0.88 / 1.52 mA/ns, mA (blk_pkdet) | schematic | 200 to 300 | | | 205.0 to 211.6 / 212.2 to 218.8 / 229.5 to 235.5 | 254.2 to 262.7 / 260.8 to 269.3 / 273.6 to 281.8 | |
 | pkdet trip delay, 1.52 mA/ns, ns (blk_pkdet) | schematic | at most 25 at ss_cold | | 23.0 | | | |
-| PON to PG, VIN 3.6 V, ns (blk_drv) | extracted driver | at most 10 | 8.10 | 7.79 | 9.88 | 6.56 | 8.36 |
-| dead time pn / np, VIN 3.6 V, ns (blk_drv) | extracted driver | 2 to 15 | 7.17 / 4.80 | 6.72 / 4.61 | 9.70 / 6.00 | 4.53 / 3.73 | 7.55 / 4.89 |
-| PON to PG, VIN 3.0 V, VDD 1.62 V, ns (blk_drv) | extracted driver | at most 10 | 9.93 | 9.57 | **12.06** | 8.04 | **10.27** |
-| VIN droop / overshoot, V; ringing, mV (blk_drv) | extracted driver | 0.35 / 0.45; 50 | 0.13 / 0.21; 9.3 | 0.13 / 0.21; 9.9 | 0.12 / 0.20; 9.4 | 0.16 / 0.23; 12.1 | 0.14 / 0.21; 9.4 |
-| zcd ready after ZCEN, ns (blk_zcd; 20 samples at tt) | schematic | at most 31.25 | 12.2 (11.2 to 13.6) | 13.5 | 8.6 | 11.3 | 14.9 |
-| 1.8 V device stress, V (start) | extracted driver | at most 1.98 | 1.89 | 1.72 | 1.70 | **2.05** | **2.04** |
+| PON to PG, VIN 3.6 V, ns (blk_drv) | extracted driver | at most 10 | 6.29 | 6.04 | 7.63 | 5.17 | 6.53 |
+| dead time pn / np, VIN 3.6 V, ns (blk_drv) | extracted driver | 2 to 15 | 7.17 / 2.98 | 6.71 / 2.86 | 9.70 / 3.75 | 4.53 / 2.33 | 7.54 / 3.06 |
+| PON to PG, VIN 3.0 V, VDD 1.62 V, ns (blk_drv) | extracted driver | at most 10 | 7.48 | 7.11 | 9.04 | 6.11 | 7.81 |
+| VIN droop / overshoot, V; ringing, mV (blk_drv) | extracted driver | 0.35 / 0.45; 50 | 0.13 / 0.21; 9.6 | 0.13 / 0.21; 9.7 | 0.11 / 0.20; 9.1 | 0.16 / 0.23; 10.5 | 0.13 / 0.21; 9.6 |
+| zcd ready after ZCEN, ns (blk_zcd; 20 samples at tt) | schematic | at most 31.25 | 12.2 (11.2 to 13.5) | 13.5 | 8.6 | 11.3 | 14.9 |
+| 1.8 V device stress, V (start) | extracted driver | at most 1.98 | 1.89 | 1.72 | 1.71 | **2.055** | **2.043** |
 | IBIAS pin with EN low, V (pdown) | extracted driver | at most 1.92 | 0.68 | 0.74 | 0.66 | 0.70 | 0.62 |
 
 The drawn driver alone (`signoff/drv.toml`, blk_drv with the driver extracted
-and both arrays and the decoupling as schematics) reads pn 4.53 to 13.01 ns and np
-3.73 to 8.10 ns over the five corners, with no DRC error and an LVS match; that
-configuration ends `SIGNOFF PASS`. In the whole converter the driver's wires
-lengthen both dead times by 1 to 4 ns against its schematic.
+and both arrays and the decoupling as schematics) reads pn 4.53 to 13.00 ns
+and np 2.33 to 5.03 ns over the five corners (VIN at the corner and at
+3.6 V), with no DRC error and an LVS match; that configuration ends
+`SIGNOFF PASS`. The np dead time's low end, 2.33 ns at ff_cold with VIN
+3.6 V, and PON to PG at ss_hot with VIN 3.0 V, 9.04 ns, are the two ends
+between which the NG sense's pull-up is sized (`cells/drv.sp`).
 
 The same run printed V(SET), V(PK) and V(ZC) in standby and power-down below
 0.1 mV at every corner and the bias line's overshoot at EN rising below
 0.01 mV (start). The efficiency leaves out the logic's own switching energy,
 which d_cosim does not model: run as kit transistors (`blk_logic_energy`,
-`signoff sim` at tt), the logic draws 20.6 pJ a pulse, 10.3 uW or 0.018 % of
+`signoff sim` at tt), the logic draws 24.3 pJ a pulse, 12.1 uW or 0.021 % of
 the output power at the loop's 2 us period. With the floorplan's straps (pswitch
 36 mohm, nswitch 29 mohm against 40 and 20 before) the efficiency at tt moved
 from 88.05 % (the first circuit) to 87.89 % (this run); the straps, the
 decoupling's damping resistor, the drawn driver and both detectors changed
 together, and the strap change alone is worth about 0.05 points by I2R
 arithmetic. The run ended `SIGNOFF OPEN`: the model, the logic bench and
-reset test, the logic's flow and the logic's fault are not built yet, and two
-project rows are open (bold above): the 1.8 V stress at the ff corners and
-PON to PG at VIN 3.0 V. `signoff/pending` gives their reasons.
+reset test, the logic's flow and the logic's fault are not built yet, and one
+project row is open (bold above): the 1.8 V stress at the ff corners, where
+each level-shifter input inverter steps 20 to 75 mV past VDD for about
+20 ps as its own input switches; with the limit equal to VDD there, three
+attempts left 2.01 to 2.05 V (`doc/failures.md`). `signoff/pending` gives
+the reasons. Standby runs the logic as kit transistors at chgtol 1e-15;
+at 1e-13 an earlier run read 22.9 uA at ff_cold and another 21.4 uA at
+ss_hot, from flops that raced through on coarse time steps.
 
 ### Peak current over mismatch and output voltage
 
@@ -167,12 +175,16 @@ Some block budgets are not met, though no row fails on them:
 
 ### Cost
 
-CPU time of one run at tt, one thread (`signoff sim`, user time): loop
-about 6 min, start 1.3 min (each of its 20 mismatch samples the same),
-lowvout 1.1 min, standby 2 min, pdown 1 min, blk_pkdet 15 s (each of its 40
-samples the same), blk_zcd 13 s (20 samples), blk_drv 20 s, isense 1 s,
-pkdet_offset 12 s, blk_logic_energy 2 min. The whole of `.ci/run` on a clean
-clone CI_COST
+The clean-clone run of commit 8aeda02 took 45 minutes of wall time on this
+machine's 8 cores (`.ci/run`, exit 0); its CPU time was not recorded. Its
+simulation runs lasted 264 minutes in all (the sum of each run's wall time,
+with up to eight running at once): standby 121 (22 to 24 minutes a corner,
+30 at ff_cold, with the logic as kit transistors at chgtol 1e-15), loop 67
+(11 to 16 a corner), start 45 (1.6 to 1.9 a run, with its 20 mismatch
+samples at tt), blk_pkdet 9 (with its 40 samples), lowvout 7, pdown 6,
+blk_zcd 4, blk_drv 3 and the faults 2. Outside CI, blk_logic_energy takes
+about 27 minutes at tt on the same loaded machine, `make crossed` 5.3
+CPU-minutes and `make mismatch` 173 CPU-minutes.
 
 ## 3. Commands
 
