@@ -26,12 +26,9 @@ Rhold    hold vout 0.01
 
 * Gear integration: trapezoidal stalls in the ss corners' idle stretches.
 * chgtol 1e-15: the kit cells' nodes hold 2 to 5 fC, and the step control
-* must see an error well below that. At 1e-13 (the converter benches' value,
-* where the logic runs in d_cosim) the integrator stepped 0.3 to 0.4 ns
-* across each clock edge, the counter flops raced through, and the wake-up
-* count ended after 93 to 114 gated-clock edges instead of 130, differently
-* from run to run; at 1e-14 after 114 at ff_cold. At 1e-15, in runs of the
-* logic alone, 130 edges and ready at 4.251 us at ff_cold and at ss_hot.
+* must see an error well below that; at 1e-13 (the converter benches' value,
+* where the logic runs in d_cosim) the flops raced through on coarse steps
+* and the wake-up count came out short (doc/failures.md, whole circuit 13).
 .options method=gear chgtol=1e-15
 * KLU: the kit cells of the logic make a 9600-equation matrix, which KLU
 * factors three times faster than the default solver

@@ -21,8 +21,8 @@
 *   ff_hot   234 mA, 251 / 257 / 273 mA
 * Trip delay 23 to 28 ns at every corner and slope (sense loop 6 to 8 ns,
 * comparator the rest); the logic and driver add 4 to 6 mA at turn-off.
-* Over 20 mismatch samples (blk_pkdet): sigma 1.8 mA at ss_hot, 2.5 mA at
-* ff_cold.
+* Over 20 mismatch samples (blk_pkdet, sample sigma over the three slopes):
+* 1.85 to 1.87 mA at ss_hot, 2.55 to 2.57 mA at ff_cold.
 * Offset, benches/pkdet_offset.py (threshold shift of each device's
 * threshold sigma, root sum of squares): 2.3 mA at ss_hot and 3.4 mA at
 * ff_cold, 1.5 mV at the loop's input. Shares at ff_cold, mA: sinks MB2m

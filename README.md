@@ -55,45 +55,48 @@ The pins are listed in the table below.
 
 The table below was made by one whole run of `.ci/run` on a clean clone of
 commit 8aeda02 (`signoff run` of `signoff/drv.toml`, then of
-`signoff/intapt.toml`). The
-logic runs as the synthesised netlist: in d_cosim for loop, start and lowvout,
-as kit transistors for standby and pdown. The source column says how the
-blocks were simulated: "extracted driver" is the whole converter with drv as
-its drawn and extracted netlist (capacitance, parallel fingers merged) and
-every other block as a schematic with junction areas and floorplan wire
-loads; "schematic" is a block bench with schematics only, except blk_drv,
-whose driver is extracted. A range is the spread over every pulse or edge.
-The limits are the specification's; the rows below the rule are the
-project's own, for cases of the design reviews and the crossed corners.
+`signoff/intapt.toml`). Every figure in it comes from that run's
+`signoff/intapt.toml`, at the corner of its column, with the pins that its
+label pins (VIN, VDD) and, where the label says so, its mismatch samples.
+The logic runs as the synthesised netlist: in d_cosim for loop, start and
+lowvout, as kit transistors for standby and pdown. The second column gives
+the netlist: "extracted driver" is the whole converter, or blk_drv, with drv
+as its drawn and extracted netlist (capacitance, parallel fingers merged)
+and every other block as a schematic with junction areas and floorplan wire
+loads; "schematic" is a block bench with schematics only. A range is the
+spread over every pulse or edge. The limits are the specification's (the
+locked `signoff/intapt.limits.toml`), except those of the peak from VOUT
+0.1 V and of every row from the current at PK on, which are the project's
+own, for cases of the design reviews and the crossed corners.
 
-| figure (bench) | source | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| figure (bench) | run: configuration, netlist | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| VOUT mean, V (loop) | extracted driver | 1.455 to 1.545 | 1.4996 | 1.4996 | 1.4994 | 1.5005 | 1.4998 |
-| efficiency, % (loop) | extracted driver | at least 75 | 87.89 | 88.46 | 88.00 | 87.79 | 87.08 |
-| stored-energy change, % of load energy (loop) | extracted driver | within 0.5 | 0.006 | -0.008 | -0.160 | 0.020 | 0.052 |
-| ripple, mV (loop, stretch) | extracted driver | at most 30 | 6.3 | 6.0 | 5.4 | 7.6 | 6.9 |
-| pulses per set (loop) | extracted driver | | 1 | 1 | 1 | 1 | 1 |
-| peak current, VOUT 1.45 V, mA (start) | extracted driver | 200 to 300 | 238 to 241 | 224 to 225 | 211 to 212 | 270 to 271 | 261 to 263 |
-| peak current, 20 mismatch samples, mA (start) | extracted driver | 200 to 300 | 233 to 247 | | | | |
-| wake-up, us (start) | extracted driver | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
-| dead time pn, ns (start) | extracted driver | 2 to 15 | 8.07 to 8.09 | 8.97 to 8.99 | 13.07 to 13.08 | 4.44 | 7.53 to 7.54 |
-| dead time np, ns (start, direct hand-overs) | extracted driver | 2 to 15 | 3.45 | 4.02 | 5.07 to 5.08 | 2.34 | 3.07 to 3.08 |
-| standby current, uA (standby) | extracted driver | 8 at tt, 15 | 3.20 | 2.97 | 2.99 | 3.50 | 4.28 |
-| power-down current, uA (pdown) | extracted driver | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.90 |
-| gate drive with EN low, mV (pdown, both phases) | extracted driver | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
-| output current with EN low, uA (pdown) | extracted driver | at most 1 | 0.002 | 0.003 | 0.060 | 0.012 | 0.287 |
-| phase margin, deg (isense) | schematic | at least 45 | 84.7 | 85.1 | 83.7 | 89.0 | 87.0 |
-| peak current from VOUT 0.1 V, mA (lowvout) | extracted driver | 200 to 300 | 256 to 258 | 238 to 240 | 230 to 231 | 284 to 286 | 278 to 279 |
-| current at PK, 0.88 mA/ns, mA (blk_pkdet) | schematic | 200 to 300 | 239.5 | 227.6 | 216.1 | 266.4 | 257.2 |
-| current at PK, 20 samples, 0.60 / 0.88 / 1.52 mA/ns, mA (blk_pkdet) | schematic | 200 to 300 | | | 205.0 to 211.6 / 212.2 to 218.8 / 229.5 to 235.5 | 254.2 to 262.7 / 260.8 to 269.3 / 273.6 to 281.8 | |
-| pkdet trip delay, 1.52 mA/ns, ns (blk_pkdet) | schematic | at most 25 at ss_cold | | 23.0 | | | |
-| PON to PG, VIN 3.6 V, ns (blk_drv) | extracted driver | at most 10 | 6.29 | 6.04 | 7.63 | 5.17 | 6.53 |
-| dead time pn / np, VIN 3.6 V, ns (blk_drv) | extracted driver | 2 to 15 | 7.17 / 2.98 | 6.71 / 2.86 | 9.70 / 3.75 | 4.53 / 2.33 | 7.54 / 3.06 |
-| PON to PG, VIN 3.0 V, VDD 1.62 V, ns (blk_drv) | extracted driver | at most 10 | 7.48 | 7.11 | 9.04 | 6.11 | 7.81 |
-| VIN droop / overshoot, V; ringing, mV (blk_drv) | extracted driver | 0.35 / 0.45; 50 | 0.13 / 0.21; 9.6 | 0.13 / 0.21; 9.7 | 0.11 / 0.20; 9.1 | 0.16 / 0.23; 10.5 | 0.13 / 0.21; 9.6 |
-| zcd ready after ZCEN, ns (blk_zcd; 20 samples at tt) | schematic | at most 31.25 | 12.2 (11.2 to 13.5) | 13.5 | 8.6 | 11.3 | 14.9 |
-| 1.8 V device stress, V (start) | extracted driver | at most 1.98 | 1.89 | 1.72 | 1.71 | **2.055** | **2.043** |
-| IBIAS pin with EN low, V (pdown) | extracted driver | at most 1.92 | 0.68 | 0.74 | 0.66 | 0.70 | 0.62 |
+| VOUT mean, V (loop) | `intapt.toml`, extracted driver | 1.455 to 1.545 | 1.4996 | 1.4996 | 1.4994 | 1.5005 | 1.4998 |
+| efficiency, % (loop) | `intapt.toml`, extracted driver | at least 75 | 87.89 | 88.46 | 88.00 | 87.79 | 87.08 |
+| stored-energy change, % of load energy (loop) | `intapt.toml`, extracted driver | within 0.5 | 0.006 | -0.008 | -0.160 | 0.020 | 0.052 |
+| ripple, mV (loop, stretch) | `intapt.toml`, extracted driver | at most 30 | 6.3 | 6.0 | 5.4 | 7.6 | 6.9 |
+| pulses per set (loop) | `intapt.toml`, extracted driver | | 1 | 1 | 1 | 1 | 1 |
+| peak current, VOUT 1.45 V, mA (start) | `intapt.toml`, extracted driver | 200 to 300 | 238 to 241 | 224 to 225 | 211 to 212 | 270 to 271 | 261 to 263 |
+| peak current, 20 mismatch samples, mA (start) | `intapt.toml`, extracted driver | 200 to 300 | 233 to 247 | | | | |
+| wake-up, us (start) | `intapt.toml`, extracted driver | at most 20 | 4.07 | 4.07 | 4.07 | 4.07 | 4.07 |
+| dead time pn, ns (start) | `intapt.toml`, extracted driver | 2 to 15 | 8.07 to 8.09 | 8.97 to 8.99 | 13.07 to 13.08 | 4.44 | 7.53 to 7.54 |
+| dead time np, ns (start, direct hand-overs) | `intapt.toml`, extracted driver | 2 to 15 | 3.45 | 4.02 | 5.07 to 5.08 | 2.34 | 3.07 to 3.08 |
+| standby current, uA (standby) | `intapt.toml`, extracted driver | 8 at tt, 15 | 3.20 | 2.97 | 2.99 | 3.50 | 4.28 |
+| power-down current, uA (pdown) | `intapt.toml`, extracted driver | 5 at ff_hot | 1.27 | 1.17 | 1.24 | 1.31 | 1.90 |
+| gate drive with EN low, mV (pdown, both phases) | `intapt.toml`, extracted driver | at most 100 | 0.0006 | 0.0005 | 0.0007 | 0.0005 | 0.0009 |
+| output current with EN low, uA (pdown) | `intapt.toml`, extracted driver | at most 1 | 0.002 | 0.003 | 0.060 | 0.012 | 0.287 |
+| phase margin, deg (isense) | `intapt.toml`, schematic | at least 45 | 84.7 | 85.1 | 83.7 | 89.0 | 87.0 |
+| peak current from VOUT 0.1 V, mA (lowvout) | `intapt.toml`, extracted driver | 200 to 300 | 256 to 258 | 238 to 240 | 230 to 231 | 284 to 286 | 278 to 279 |
+| current at PK, 0.88 mA/ns, mA (blk_pkdet) | `intapt.toml`, schematic | 200 to 300 | 239.5 | 227.6 | 216.1 | 266.4 | 257.2 |
+| current at PK, 20 samples, 0.60 / 0.88 / 1.52 mA/ns, mA (blk_pkdet) | `intapt.toml`, schematic | 200 to 300 | | | 205.0 to 211.6 / 212.2 to 218.8 / 229.5 to 235.5 | 254.2 to 262.7 / 260.8 to 269.3 / 273.6 to 281.8 | |
+| pkdet trip delay, 1.52 mA/ns, ns (blk_pkdet) | `intapt.toml`, schematic | at most 25 at ss_cold | | 23.0 | | | |
+| PON to PG, VIN 3.6 V, ns (blk_drv) | `intapt.toml`, extracted driver | at most 10 | 6.29 | 6.04 | 7.63 | 5.17 | 6.53 |
+| dead time pn / np, VIN 3.6 V, ns (blk_drv) | `intapt.toml`, extracted driver | 2 to 15 | 7.17 / 2.98 | 6.71 / 2.86 | 9.70 / 3.75 | 4.53 / 2.33 | 7.54 / 3.06 |
+| PON to PG, VIN 3.0 V, VDD 1.62 V, ns (blk_drv) | `intapt.toml`, extracted driver | at most 10 | 7.48 | 7.11 | 9.04 | 6.11 | 7.81 |
+| VIN droop / overshoot, V; ringing, mV (blk_drv) | `intapt.toml`, extracted driver | 0.35 / 0.45; 50 | 0.13 / 0.21; 9.6 | 0.13 / 0.21; 9.7 | 0.11 / 0.20; 9.1 | 0.16 / 0.23; 10.5 | 0.13 / 0.21; 9.6 |
+| zcd ready after ZCEN, ns (blk_zcd; 20 samples at tt) | `intapt.toml`, schematic | at most 31.25 | 12.2 (11.2 to 13.5) | 13.5 | 8.6 | 11.3 | 14.9 |
+| 1.8 V device stress, V (start) | `intapt.toml`, extracted driver | at most 1.98 | 1.89 | 1.72 | 1.71 | **2.055** | **2.043** |
+| IBIAS pin with EN low, V (pdown) | `intapt.toml`, extracted driver | at most 1.92 | 0.68 | 0.74 | 0.66 | 0.70 | 0.62 |
 
 The drawn driver alone (`signoff/drv.toml`, blk_drv with the driver extracted
 and both arrays and the decoupling as schematics) reads pn 4.53 to 13.00 ns
@@ -107,29 +110,28 @@ The same run printed V(SET), V(PK) and V(ZC) in standby and power-down below
 0.1 mV at every corner and the bias line's overshoot at EN rising below
 0.01 mV (start). The efficiency leaves out the logic's own switching energy,
 which d_cosim does not model: run as kit transistors (`blk_logic_energy`,
-`signoff sim` at tt), the logic draws 24.3 pJ a pulse, 12.1 uW or 0.021 % of
-the output power at the loop's 2 us period. With the floorplan's straps (pswitch
+`signoff sim signoff/intapt.toml` at tt, schematic), the logic draws
+24.3 pJ a pulse, 12.1 uW or 0.021 % of the output power at the loop's 2 us
+period. With the floorplan's straps (pswitch
 36 mohm, nswitch 29 mohm against 40 and 20 before) the efficiency at tt moved
 from 88.05 % (the first circuit) to 87.89 % (this run); the straps, the
 decoupling's damping resistor, the drawn driver and both detectors changed
 together, and the strap change alone is worth about 0.05 points by I2R
 arithmetic. The run ended `SIGNOFF OPEN`: the model, the logic bench and
 reset test, the logic's flow and the logic's fault are not built yet, and one
-project row is open (bold above): the 1.8 V stress at the ff corners, where
-each level-shifter input inverter steps 20 to 75 mV past VDD for about
-20 ps as its own input switches; with the limit equal to VDD there, three
-attempts left 2.01 to 2.05 V (`doc/failures.md`). `signoff/pending` gives
-the reasons. Standby runs the logic as kit transistors at chgtol 1e-15;
-at 1e-13 an earlier run read 22.9 uA at ff_cold and another 21.4 uA at
-ss_hot, from flops that raced through on coarse time steps.
+project row is open (bold above): the 1.8 V stress at the ff corners, out
+of reach after three attempts. `signoff/pending` gives the reasons and
+`doc/failures.md` the analysis, as it does for the standby bench's time
+step (chgtol 1e-15).
 
 ### Peak current over mismatch and output voltage
 
-The peak detector's offset, device by device (`pkdet_offset`, `signoff sim`
-at each corner): 2.3 mA sigma at ss_hot and 3.4 mA at ff_cold, 1.5 mV at the
+The peak detector's offset, device by device (`pkdet_offset`, `signoff sim
+signoff/intapt.toml` at each corner, schematic): 2.3 mA sigma at ss_hot and 3.4 mA at ff_cold, 1.5 mV at the
 sense loop's input; the loop's matched sinks and its common-gate pair give
 most of it (shares in `cells/pkdet.sp`). Over 20 mismatch samples `blk_pkdet`
-reads a sigma of 1.8 mA at ss_hot and 2.5 mA at ff_cold (this run). The
+reads a sample sigma of 1.85 to 1.87 mA at ss_hot and 2.55 to 2.57 mA at
+ff_cold over its three slopes (this run). The
 whole converter over the same samples, `make mismatch` (20 samples of start
 and lowvout at ss_hot and ff_cold with the extracted driver, 173 CPU-minutes,
 46 minutes with four jobs), reads 206.6 to 219.2 mA at ss_hot and 262.0 to
