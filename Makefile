@@ -18,7 +18,7 @@ all: logic
 # ----------------------------------------------------------------------------
 # Logic: synthesis, d_cosim image, transistor view
 # ----------------------------------------------------------------------------
-logic: $(LOGIC)/pfm_cosim.vvp $(LOGIC)/pfm_logic_gates.sp
+logic: $(LOGIC)/pfm_cosim.vvp $(LOGIC)/pfm_logic_gates.sp $(LOGIC)/pfm_logic_ready.ic
 
 $(LOGIC)/pfm_ctrl.v: rtl/pfm_ctrl.sv flow/synth.tcl
 	mkdir -p $(LOGIC)
@@ -30,6 +30,10 @@ $(LOGIC)/pfm_cosim.vvp: tb/pfm_cosim.v $(LOGIC)/pfm_ctrl.v
 
 $(LOGIC)/pfm_logic_gates.sp: $(LOGIC)/pfm_ctrl.v flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $(KIT)/spice/sky130_fd_sc_hd.spice $@
+
+# the flops' state after the wake-up, where the standby bench starts
+$(LOGIC)/pfm_logic_ready.ic: $(LOGIC)/pfm_ctrl.v flow/ready_state.py flow/gates_to_spice.py
+	$(PYTHON) flow/ready_state.py $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v xdut.xlogic $@
 
 # ----------------------------------------------------------------------------
 # Layout: the drawn driver, and its picture for the datasheet

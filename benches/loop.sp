@@ -37,7 +37,7 @@ Vhold_c  hold_ctl 0 PWL(0 1 6u 1 6.01u 0)
 
 .control
 set num_threads=1
-save v(vout) v(vcap) i(lout) v(vin) v(vdd) v(pgnd) i(vpin_in) i(vpin_dd)
+save v(vout) v(vcap) i(lout) v(lx) v(vin) v(vdd) v(pgnd) i(vpin_in) i(vpin_dd)
 + v(xdut.pg) v(xdut.ng) v(xdut.set) v(hold_ctl)
 tran 2n 62u 0 10n
 let gate_p = v(vin) - v(xdut.pg)
@@ -53,7 +53,8 @@ let vout = v(vout)
 let vcap = v(vcap)
 let set_cmp = v(xdut.set)
 let hold = v(hold_ctl)
+let lx = v(lx) - v(pgnd)
 set filetype=binary
-write loop.raw gate_p gate_n il pin_in_v pin_in_i pin_dd_v pin_dd_i vout vcap set_cmp hold
+write loop.raw gate_p gate_n il lx pin_in_v pin_in_i pin_dd_v pin_dd_i vout vcap set_cmp hold
 .endc
 .end

@@ -18,8 +18,10 @@ module pfm_ctrl (
 );
 
     localparam logic [6:0] WAKE_LAST = 7'd127;   // 128 cycles, 4 us
-    localparam logic [5:0] ON_LAST   = 6'd63;    // 2 us on-time watchdog
-    localparam logic [8:0] OFF_LAST  = 9'd511;   // 16 us off-phase watchdog
+    // Each time-out registers two edges after its count: 62 and 510 counts
+    // end a phase within 2 us and 16 us of its start.
+    localparam logic [5:0] ON_LAST   = 6'd61;    // on-time watchdog
+    localparam logic [8:0] OFF_LAST  = 9'd509;   // off-phase watchdog
 
     // ------------------------------------------------------------------------
     // Clock pin and clock gate
@@ -34,9 +36,11 @@ module pfm_ctrl (
         .X (clk_pin)
     );
 
-    // Drive 4: the gate's output is one unbuffered net to every flop. At
-    // drive 1 its 0.6 ns fall at ff_hot let two counter flops change state on
-    // the falling edge (standby at ff_hot, logic as kit transistors).
+    // Drive 4: in the synthesised netlist that the benches run, the gate's
+    // output is one unbuffered net to every flop (the routed block adds a
+    // clock tree). At drive 1 its 0.6 ns fall at ff_hot let two counter flops
+    // change state on the falling edge (standby at ff_hot, logic as kit
+    // transistors).
     sky130_fd_sc_hd__dlclkp_4 u_clk_gate (
         .CLK  (clk_pin),
         .GATE (clk_enable),
@@ -46,17 +50,26 @@ module pfm_ctrl (
     // ------------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------------
+    // Kit flops, whose models reset on the level of RESET_B as the silicon
+    // does. An always_ff on negedge en never resets when EN is low from
+    // power-up with the clock blocked, and its unknown rst_n reaches every
+    // output.
     logic rst_meta, rst_n;
     logic ready;
 
-    always_ff @(posedge gclk or negedge en)
-        if (!en) begin
-            rst_meta <= 1'b0;
-            rst_n    <= 1'b0;
-        end else begin
-            rst_meta <= 1'b1;
-            rst_n    <= rst_meta;
-        end
+    sky130_fd_sc_hd__dfrtp_1 u_rst_meta (
+        .CLK     (gclk),
+        .D       (1'b1),
+        .RESET_B (en),
+        .Q       (rst_meta)
+    );
+
+    sky130_fd_sc_hd__dfrtp_1 u_rst_sync (
+        .CLK     (gclk),
+        .D       (rst_meta),
+        .RESET_B (en),
+        .Q       (rst_n)
+    );
 
     assign act = rst_n;
 
@@ -147,6 +160,16 @@ module pfm_ctrl (
 
     assign phase_now  = on_seen[0] ? ON : off_seen[0] ? OFF : IDLE;
 
+    // Wake-up done: a kit flop for the same reason as the synchroniser. It
+    // holds the clock open from EN rising, so the first edge clears the
+    // registers below while rst_n is still low.
+    sky130_fd_sc_hd__dfrtp_1 u_ready (
+        .CLK     (gclk),
+        .D       (ready | (phase_now == IDLE && phase_count[6:0] == WAKE_LAST)),
+        .RESET_B (rst_n),
+        .Q       (ready)
+    );
+
     // At the edge where the phase changes the counter still holds the last
     // phase's count: after a direct hand-over an off-phase count ending in
     // 63 would end the new on-phase at once. Each watchdog compares only
@@ -158,7 +181,6 @@ module pfm_ctrl (
         if (!rst_n) begin
             phase_last  <= IDLE;
             phase_count <= '0;
-            ready       <= 1'b0;
             on_timeout  <= 1'b0;
             off_timeout <= 1'b0;
         end else begin
@@ -168,8 +190,6 @@ module pfm_ctrl (
             else if (phase_now != IDLE || !ready)
                 phase_count <= phase_count + 9'd1;
 
-            if (phase_now == IDLE && phase_count[6:0] == WAKE_LAST)
-                ready <= 1'b1;
             on_timeout  <= phase_now == ON
                          & (on_timeout | (same_phase & (phase_count[5:0] == ON_LAST)));
             off_timeout <= phase_now == OFF

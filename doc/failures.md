@@ -99,6 +99,21 @@ Each note gives what failed, its cause and its fix. Open items are also on
     Note 6 may have been the same fault; its case was not run again with
     the old clock gate.
 
+14. **Standby took 22 to 30 minutes a corner, most of CI's time, after the
+    fix of note 13.** Its 4 us wake-up ran the logic as kit transistors at
+    chgtol 1e-15, about 3 s of CPU time for each clock edge; with the clock
+    gated, the clock pin and the gate's latch still toggle at 32 MHz, so the
+    window cost nearly as much. chgtol 1e-14 and 1e-13 are no way out: the
+    count came out short again, and with the clock gated the logic alone
+    drew 1.22 and 1.28 uA at ff_cold where 1e-15 and 3e-16 give 1.03 and
+    1.04 uA. Fix: standby starts from the state that the wake-up leaves,
+    read from an Icarus run of the same netlist and set on each flop's
+    storage nodes (flow/ready_state.py), and runs 2.5 us; the bench fails
+    if act falls or the clock gate opens. Standby then read 3.1987 uA at tt
+    and 3.4961 uA at ff_cold where the full wake-up had read 3.1984 and
+    3.4987 uA (clean-clone run of 8aeda02), in 6.3 and 6.9 CPU-minutes, where
+    that run took 23 and 30 minutes with eight runs at once.
+
 ## bias
 
 No failure was met.
@@ -276,3 +291,48 @@ No failure was met.
     and two L20: on the extracted driver (blk_drv, five corners) PON to PG
     9.0 ns at ss_hot with VIN 3.0 V and the np dead time 2.3 ns at ff_cold
     with VIN 3.6 V, its other end (at least 2 ns).
+
+## logic
+
+1. **With EN low from power-up, act, pon, non, pken and zcen were unknown
+   (reset test, RTL).** The reset synchroniser's flops were modelled on
+   `negedge en`, which never comes when EN is low from the start and the
+   clock is blocked, so rst_n stayed unknown and reached every output. Fix:
+   the synchroniser and the ready flop are kit reset flops (dfrtp, the
+   cell synthesis had already chosen), whose models reset on the level of
+   RESET_B, as the silicon does; ready known at EN rising keeps the clock
+   gate open, so the first edge clears the other registers.
+2. **The watchdogs ended a phase after 66 and 513.5 cycles (2.06 and
+   16.05 us) where 2 and 16 us are the most (logic bench).** Each time-out
+   registers two edges after its count. Fix: counts of 62 and 510; the
+   bench now holds each watchdog within 61 to 64 and 509 to 512 cycles.
+
+## model
+
+1. **The feedback comparator's deck failed at ss_hot.** It raised BOOST
+   while SET was high, which drops SET for about 0.18 us from 0.33 us after
+   BOOST (fbcmp, 1 mV below the trip, at tt and ss_hot); in the loop this
+   falls inside the on-phase, where the logic ignores SET. Fix: the deck
+   raises BOOST with SET low and measures the idle and boosted trip points
+   apart.
+2. **ZC tripped before its blanking ended in the zero-current detector's
+   slow ramp.** The ramp started too close to the detector's offset. Fix:
+   the ramp holds 40 mA for 112 ns first.
+3. **The model ran at 120 us of CPU time a 0.5 ns step in Icarus.** Every
+   read of a real variable went through the slow access path. Fix: the
+   arithmetic inlined, decay factors computed once, outputs refreshed every
+   10 ns while the steps stay at 0.5 ns: 50 to 56 CPU-seconds a corner,
+   block runs included.
+
+## flow
+
+1. **Nothing from pk or zc to the outputs was timed ("No paths found").**
+   Those paths run through the phase flops' asynchronous set and reset
+   pins, which the timer leaves out by default. Fix: flow/timer.tcl enables
+   them in every step of the flow and in the report.
+2. **The hand-over budget lost the outputs' output delay.** An output delay
+   on pon, non, pken and zcen was subtracted from their 3 ns limit from pk
+   and zc. Fix: a clock-to-port bound of 11.25 ns in its place.
+3. **The hand-over slack was 0.35 ns at the slow corner.** The flow's
+   default port buffer was a delay cell (clkdlybuf4s15_1), about 1 ns. Fix:
+   buf_2 at the ports: 2.31 ns of the 3 ns at the slow corner.
