@@ -11,7 +11,7 @@ LOGIC      := build/logic
 LAYOUT     := build/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout png sim check test signoff bench clean
+.PHONY: all logic layout png sim check test signoff bench datasheet clean
 
 all: logic
 
@@ -99,6 +99,11 @@ signoff: logic layout
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
+
+# the datasheet and its curves, from the figures of the last sign-off run
+datasheet:
+	commit=$$(git describe --always --dirty) && \
+	    $(PYTHON) doc/make_datasheet.py --run "make check on commit $$commit"
 
 clean:
 	rm -rf build

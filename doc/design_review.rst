@@ -46,7 +46,8 @@ The table below gives each finding, its failing case, its severity and its fix.
        measurement fails with fewer than three.
      - ``start.deadtime_np_ns`` at every edge; tests
        ``test_deadtime_skips_idle_gap`` and ``test_deadtime_both_orders``;
-       the logic bench case with set held across ZC is pending.
+       the logic bench's direct hand-overs with set held across ZC, after
+       off-phases of 2 to 600 cycles (``logic.failures``, RTL and gates).
    * - R3
      - The efficiency window sits in the recovery from the wake-up droop: the
        output capacitor gains 0.13 to 0.27 uJ and tt reads 81 % for a true
@@ -65,13 +66,19 @@ The table below gives each finding, its failing case, its severity and its fix.
      - Faults aimed at short benches (R_S at half length on ``start``; a
        floating comparator output on ``pdown``/``standby``; a cut via in the
        drawn driver; a shortened blanking count on the logic bench).
-     - Pending: the faults come with the parts they test.
+     - Faults ``rs_double_length`` (row ``ipk_pkdet``) and its second
+       entry ``rs_double_length_model`` (row ``model_ipk``),
+       ``zcd_output_float`` (``zcd_off_floating``), ``drv_cut_via`` (lvs of
+       ``signoff/drv.toml``) and ``logic_blanking_short``
+       (``logic_bench``); R_S is planted at twice its length (D4).
    * - R5
      - The model's wake-up from 0 V takes 255 to 276 us at ss_hot against
        300 us when the gaps between pulses are counted.
      - Degrades model_wakeup
      - Direct hand-over removes the gaps; ss_hot peak kept above 210 mA.
-     - Pending: the model bench prints ``t_settle_us``.
+     - ``model.t_settle_us`` at every corner (row ``model_wakeup``) and
+       ``model.settle_charge_ma``, the mean net current into the output
+       capacitor up to the 3 % band.
    * - R6
      - The clock pin and clock gate draw 1.1 to 1.2 uA with the clock gated
        or EN low, missing from the quiescent budgets.
@@ -228,7 +235,8 @@ covers it.
      - Each watchdog compares only counts of its own phase.
      - ``lowvout.ipk_ma`` and ``ton_ns`` at every corner (row
        ``ipk_low_vout``); the logic bench's hand-overs after off-phases of
-       every length are pending with the logic bench.
+       2 to 600 cycles, each next on-phase held until its PK
+       (``logic.failures``).
 
 5. Review of the changed plan
 =============================
@@ -269,8 +277,8 @@ gives each finding and what now covers it.
      - R_S at half its length is no catch.
      - Blocks the faults check
      - The planted fault puts R_S at twice its length.
-     - Fault ``rs_double_length`` on row ``ipk_pkdet``; its second entry on
-       the model's peak row is pending with the model.
+     - Fault ``rs_double_length`` on row ``ipk_pkdet``; its second entry,
+       ``rs_double_length_model``, on the model's peak row ``model_ipk``.
    * - D5
      - The decoupling budget "VIN within 3.0 to 3.65 V" cannot hold at the
        corners.

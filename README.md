@@ -191,24 +191,27 @@ CPU-minutes and `make mismatch` 173 CPU-minutes.
 ## 3. Commands
 
     make sim      # build the logic, then run the whole loop at tt and print its figures
-    make check    # the measurement tests, then the whole sign-off run of every configuration
+    make check    # the tests, then the whole sign-off run of every configuration
 
-`make bench BENCH=start CORNER=ss_hot` runs one bench at one corner. CI runs
-`.ci/run`, which installs what the project uses and calls `make check`.
-Outside CI, `make crossed` runs the block benches at the crossed corners
-(`benches/crossed.toml`), `make mismatch` the whole converter's peak current
-over 20 mismatch samples at ss_hot and ff_cold (`benches/mismatch.toml`),
-`make layout` builds the drawn driver and its merged extracted netlist, and
-`make png` its picture.
+`make bench BENCH=start CORNER=ss_hot` runs one bench at one corner
+(`BENCH=model`, `logic` or `flow` for the model, the logic bench and reset
+test, and the logic's OpenROAD flow). CI runs `.ci/run`, which installs what
+the project uses, calls `make check` and then `make datasheet`, which writes
+`doc/datasheet.md` and its curves from the figures that the sign-off run
+left in `build/signoff`. Outside CI, `make crossed` runs the block benches at
+the crossed corners (`benches/crossed.toml`), `make mismatch` the whole
+converter's peak current over 20 mismatch samples at ss_hot and ff_cold
+(`benches/mismatch.toml`), `make layout` builds the drawn driver and its
+merged extracted netlist, and `make png` its picture.
 
 The project needs the `signoff` command, the sign-off tool installed on the
 design machines. `make check` runs `signoff run` on `signoff/drv.toml` and
 then on `signoff/intapt.toml`, and ends with the macro's verdict; only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list. Other tools used: ngspice 45 with d_cosim
-and Icarus Verilog, Yosys with its slang front end, Magic, Netgen and KLayout
-for the drawn driver, Python 3 with NumPy and pytest, and the SKY130 kit under
-`$PDK_ROOT`.
+and Icarus Verilog, Yosys with its slang front end, OpenROAD-flow-scripts
+(`$FLOW_HOME`) with OpenROAD, Magic, Netgen and KLayout, Python 3 with NumPy,
+Matplotlib and pytest, and the SKY130 kit under `$PDK_ROOT`.
 
 ## 4. Layout of the repository
 
@@ -216,10 +219,11 @@ for the drawn driver, Python 3 with NumPy and pytest, and the SKY130 kit under
 |---|---|
 | cells/ | one SPICE subcircuit a block; `intapt.sp` is the top the benches include |
 | rtl/ | `pfm_ctrl.sv`, the control logic |
+| model/ | the real-number model (`intapt_analog.sv`, `intapt_model.sv`), its block decks and its command bench `run_model.py` |
+| tb/ | the d_cosim shell, the logic bench and reset test, and their command bench `run_logic.py` |
 | layout/ | `drv.tcl`, the Magic script that draws the driver, and its picture script |
-| flow/ | synthesis script, the generator of the logic's transistor view, the finger merge of the extracted driver |
-| tb/ | the d_cosim shell around the synthesised netlist |
+| flow/ | synthesis script, the logic's transistor view and its state after the wake-up, the finger merge of the extracted driver, and the OpenROAD flow (`openroad.sh`, `config.mk`, `pfm_ctrl.sdc`) |
 | benches/ | ngspice benches, `board.sp` (off-chip parts), `measure.py`, `pkdet_offset.py`, the crossed-corner and mismatch configurations |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| tests/ | tests of the measurements and generators; their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design review table, design failures, the driver's layout picture |
+| tests/ | tests of the measurements, the model and the generators; their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | the datasheet and its generator, design review table, design failures, the curves and the driver's layout picture |
