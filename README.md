@@ -53,21 +53,25 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-The table below was made by one whole run of `.ci/run` on a clean clone of
-commit 8aeda02 (`signoff run` of `signoff/drv.toml`, then of
-`signoff/intapt.toml`). Every figure in it comes from that run's
-`signoff/intapt.toml`, at the corner of its column, with the pins that its
-label pins (VIN, VDD) and, where the label says so, its mismatch samples.
-The logic runs as the synthesised netlist: in d_cosim for loop, start and
-lowvout, as kit transistors for standby and pdown. The second column gives
-the netlist: "extracted driver" is the whole converter, or blk_drv, with drv
-as its drawn and extracted netlist (capacitance, parallel fingers merged)
-and every other block as a schematic with junction areas and floorplan wire
-loads; "schematic" is a block bench with schematics only. A range is the
-spread over every pulse or edge. The limits are the specification's (the
-locked `signoff/intapt.limits.toml`), except those of the peak from VOUT
-0.1 V and of every row from the current at PK on, which are the project's
-own, for cases of the design reviews and the crossed corners.
+The datasheet (`doc/datasheet.md`) gives every row of the specification
+and of the project at each corner, with its curves; `make datasheet` writes
+it from the figures that a sign-off run leaves. The table below was made by
+one whole run of `.ci/run` on a clean clone of commit 84550fe (`signoff run`
+of `signoff/drv.toml`, then of `signoff/intapt.toml`). Every figure in it
+comes from that run's `signoff/intapt.toml`, at the corner of its column,
+with the pins that its label pins (VIN, VDD) and, where the label says so,
+its mismatch samples. The logic runs as the synthesised netlist: in d_cosim
+for loop, start and lowvout, as kit transistors for standby and pdown. The
+second column gives the netlist: "extracted driver" is the whole converter,
+or blk_drv, with drv as its drawn and extracted netlist (capacitance,
+parallel fingers merged) and every other block as a schematic with junction
+areas and floorplan wire loads; "schematic" is a block bench with schematics
+only; "model" is the real-number model, fed by block runs at the same
+corner. A range is the spread over every pulse or edge. The limits are the
+specification's (the locked `signoff/intapt.limits.toml`), except those of
+the peak from VOUT 0.1 V, of the model's peak, and of every row from the
+current at PK on, which are the project's own, for cases of the design
+reviews and the crossed corners.
 
 | figure (bench) | run: configuration, netlist | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -97,6 +101,11 @@ own, for cases of the design reviews and the crossed corners.
 | zcd ready after ZCEN, ns (blk_zcd; 20 samples at tt) | `intapt.toml`, schematic | at most 31.25 | 12.2 (11.2 to 13.5) | 13.5 | 8.6 | 11.3 | 14.9 |
 | 1.8 V device stress, V (start) | `intapt.toml`, extracted driver | at most 1.98 | 1.89 | 1.72 | 1.71 | **2.055** | **2.043** |
 | IBIAS pin with EN low, V (pdown) | `intapt.toml`, extracted driver | at most 1.92 | 0.68 | 0.74 | 0.66 | 0.70 | 0.62 |
+| efficiency at 1.5 V into 39 ohm, % (model) | `intapt.toml`, model | at least 75 at tt | 88.31 | 88.77 | 88.33 | 88.14 | 87.52 |
+| model less loop efficiency, points (goal) | `intapt.toml`, model and extracted driver | within 3 | 0.42 | | | | |
+| wake-up from 0 V to within 3 % of 1.5 V, us (model) | `intapt.toml`, model | at most 300 | 147.6 | 159.7 | 170.8 | 129.3 | 134.2 |
+| efficiency at 5 mA, 1.5 V, % (model, stretch) | `intapt.toml`, model | at least 70 | 88.25 | 88.76 | 88.26 | 88.09 | 87.47 |
+| peak current, mA (model) | `intapt.toml`, model | 200 to 300 at tt | 237.9 | 223.2 | 210.4 | 268.0 | 259.6 |
 
 The drawn driver alone (`signoff/drv.toml`, blk_drv with the driver extracted
 and both arrays and the decoupling as schematics) reads pn 4.53 to 13.00 ns
@@ -108,21 +117,70 @@ between which the NG sense's pull-up is sized (`cells/drv.sp`).
 
 The same run printed V(SET), V(PK) and V(ZC) in standby and power-down below
 0.1 mV at every corner and the bias line's overshoot at EN rising below
-0.01 mV (start). The efficiency leaves out the logic's own switching energy,
+0.01 mV (start). Standby starts from the logic's state after the wake-up,
+taken from an Icarus run of the same netlist (`flow/ready_state.py`); at tt
+and ff_cold it reads what the full 4 us wake-up on transistors read before
+(3.199 and 3.496 uA against 3.198 and 3.499 uA; doc/failures.md, whole
+circuit 14). The efficiency leaves out the logic's own switching energy,
 which d_cosim does not model: run as kit transistors (`blk_logic_energy`,
-`signoff sim signoff/intapt.toml` at tt, schematic), the logic draws
-24.3 pJ a pulse, 12.1 uW or 0.021 % of the output power at the loop's 2 us
-period. With the floorplan's straps (pswitch
-36 mohm, nswitch 29 mohm against 40 and 20 before) the efficiency at tt moved
-from 88.05 % (the first circuit) to 87.89 % (this run); the straps, the
-decoupling's damping resistor, the drawn driver and both detectors changed
-together, and the strap change alone is worth about 0.05 points by I2R
-arithmetic. The run ended `SIGNOFF OPEN`: the model, the logic bench and
-reset test, the logic's flow and the logic's fault are not built yet, and one
-project row is open (bold above): the 1.8 V stress at the ff corners, out
-of reach after three attempts. `signoff/pending` gives the reasons and
-`doc/failures.md` the analysis, as it does for the standby bench's time
-step (chgtol 1e-15).
+`signoff sim signoff/intapt.toml` at tt, schematic, on the logic before
+its reset flops became kit cells), the logic draws 24.3 pJ a pulse,
+12.1 uW or 0.021 % of the output power at the loop's 2 us period. With the
+floorplan's straps (pswitch 36 mohm, nswitch 29 mohm against 40 and 20
+before) the efficiency at tt moved from 88.05 % (the first circuit) to
+87.89 %; the straps, the decoupling's damping resistor, the drawn driver
+and both detectors changed together, and the strap change alone is worth
+about 0.05 points by I2R arithmetic. The run ended `SIGNOFF OPEN` with one
+project row open (bold above): the 1.8 V stress at the ff corners, out of
+reach after three attempts. `signoff/pending` gives the reason and
+`doc/failures.md` the analysis. All four planted faults were caught: R_S at
+twice its length on `ipk_pkdet` (136 to 157 mA) and, as a second entry, on
+the model's peak (148 mA at tt), the zero-current detector's floating
+output on `zcd_off_floating`, the cut via in the drawn driver by the
+driver's LVS, and the shortened blanking count by the logic bench (36
+failed checks).
+
+### Model, logic and flow
+
+The real-number model (`model/`) runs the logic's own RTL against a power
+stage whose switch resistances, driver delays and dead times, gate energy,
+detector thresholds and delays and quiescent currents come from short block
+decks run at the same corner (`model.*` figures in the run's log: at tt the
+PMOS and NMOS read 0.403 and 0.254 ohm, and pkdet trips at 213.8 mA with
+31.5 ns and 26.5 ns of delay at 0.6 and 1.5 mA/ns). It reads 0.31 to 0.44
+points above the transistor loop at every corner. Left out: the logic's own
+switching energy, turn-off overlap and the LX node's charge at each edge,
+the bond inductances and the 2 pF across the inductor, the peak detector's
+sense current rising with the inductor current, the feedback divider and
+the clock pin's current, and the feedback comparator's delay as a function
+of overdrive. Its efficiency over the output range at tt reads
+39.1, 53.6, 68.3, 75.8, 80.4, 83.5, 85.8 and 88.3 % at 0.1, 0.2, 0.4, 0.6,
+0.8, 1.0, 1.2 and 1.5 V into 39 ohm. At the low end the off-phase's mean
+current of about 120 mA drops about 0.12 V across the NMOS, the inductor's
+resistance and the bond wires (about 1 ohm), as much as VOUT itself. The wake-up from 0 V charges the output at a mean net 85 to
+113 mA (98.6 at tt).
+
+The logic's bench and reset test (`tb/`, one run) and its flow (`flow/`,
+one run) give the figures in the table below, from the same run.
+
+| figure (bench) | run: configuration, netlist | limit | value |
+|---|---|---|---|
+| failed checks, RTL and gate netlist (logic) | `intapt.toml`, Icarus | 0 | 0 |
+| unknown outputs with EN low from power-up, RTL and gate netlist (logic) | `intapt.toml`, Icarus | 0 | 0 |
+| routing violations, router and antenna (flow) | `intapt.toml`, routed logic | 0 | 0 |
+| setup / hold slack at ss 100 C 1.60 V, ns (flow) | `intapt.toml`, routed logic | at least 0 | 0.673 / 0.540 |
+| setup / hold slack at ff -40 C 1.95 V, ns (flow) | `intapt.toml`, routed logic | at least 0 | 2.260 / 0.163 |
+| PK or ZC to pon, non, pken, zcen at slow / fast, ns (flow) | `intapt.toml`, routed logic | at most 3 (constraint) | 2.33 / 0.74 |
+
+The bench runs the logic around the model's analog half and checks the
+wake-up, pulses from idle, blanking, the direct hand-over after off-phases of
+2 to 600 cycles, the minimum off-time, both watchdogs, EN falling in each
+phase and the clock gate. The flow is the kit's stock OpenROAD flow
+(sky130hd) with a 5 % derate; both corners are timed with the one
+parasitics file that the flow extracts, not with corner-specific RC. The
+routed block adds port buffers, a clock tree of three clkbuf_8 and one
+hold-fix delay cell, which the benches' netlist (synthesis only) does not
+have.
 
 ### Peak current over mismatch and output voltage
 
@@ -177,16 +235,18 @@ Some block budgets are not met, though no row fails on them:
 
 ### Cost
 
-The clean-clone run of commit 8aeda02 took 45 minutes of wall time on this
-machine's 8 cores (`.ci/run`, exit 0); its CPU time was not recorded. Its
-simulation runs lasted 264 minutes in all (the sum of each run's wall time,
-with up to eight running at once): standby 121 (22 to 24 minutes a corner,
-30 at ff_cold, with the logic as kit transistors at chgtol 1e-15), loop 67
-(11 to 16 a corner), start 45 (1.6 to 1.9 a run, with its 20 mismatch
-samples at tt), blk_pkdet 9 (with its 40 samples), lowvout 7, pdown 6,
-blk_zcd 4, blk_drv 3 and the faults 2. Outside CI, blk_logic_energy takes
-about 27 minutes at tt on the same loaded machine, `make crossed` 5.3
-CPU-minutes and `make mismatch` 173 CPU-minutes.
+The clean-clone run of commit 84550fe took 20 minutes 26 s of wall time on
+this machine's 8 cores (`.ci/run`, exit 0) and 153 CPU-minutes (151 user,
+2 system, from `times` at the end of `.ci/run`, which counts every process
+that it ran). Its simulation runs lasted 148 minutes in all (the sum of each
+run's wall time, with up to eight running at once): loop 49 (9 to 12 a
+corner), standby 32 (6 to 7 a corner), start 32 (1.1 to 1.7 a run, with its
+20 mismatch samples at tt), blk_pkdet 9 (with its 40 samples), lowvout 7,
+pdown 6, the model 4 (under 1 a corner, block runs included), blk_zcd 4,
+the flow 3, blk_drv 1.5 and the logic bench 0.5; the faults took 53 s.
+Outside CI, blk_logic_energy takes about 27 minutes at tt on a loaded
+machine, `make crossed` 5.3 CPU-minutes and `make mismatch` 173
+CPU-minutes.
 
 ## 3. Commands
 
