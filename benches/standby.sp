@@ -46,18 +46,17 @@ save v(xdut.set) v(xdut.pk) v(xdut.zc) v(xdut.boost) v(xdut.act) v(xdut.pg)
 tran 1n 2.5u 0 5n
 let iq = i(vpin_in) + i(vpin_dd) + i(vpin_ib) + i(vpin_fb)
 meas tran iq_avg AVG iq FROM=0.5u TO=2.5u
-meas tran boost_max MAX v(xdut.boost) FROM=0.5u TO=2.5u
 meas tran pg_min MIN v(xdut.pg) FROM=0.5u TO=2.5u
 meas tran ng_max MAX v(xdut.ng) FROM=0.5u TO=2.5u
 meas tran set_v AVG v(xdut.set) FROM=0.5u TO=2.5u
 meas tran pk_v AVG v(xdut.pk) FROM=0.5u TO=2.5u
 meas tran zc_v AVG v(xdut.zc) FROM=0.5u TO=2.5u
 meas tran act_min MIN v(xdut.act) FROM=0 TO=2.5u
-meas tran boost_run MAX v(xdut.boost) FROM=0 TO=2.5u
+meas tran boost_max MAX v(xdut.boost) FROM=0 TO=2.5u
 
 * the logic must hold its idle state from the start: act high, clock gated
-if act_min lt 0.8 or boost_run gt 0.8
-  echo "error: the logic left its idle state (act $&act_min V, boost $&boost_run V)"
+if act_min lt 0.8 or boost_max gt 0.8
+  echo "error: the logic left its idle state (act $&act_min V, boost $&boost_max V)"
   quit 1
 end
 

@@ -8,7 +8,8 @@
 * Loads (blk_drv_qg, tt): pswitch gate 88 pC over 0..3.3 V (27 pF equivalent),
 * 76 pC with full Vds; nswitch 53 pC (16 pF), 45 pC; 66..101 pC and 40..59 pC
 * over the five corners.
-* blk_drv, tt, schematic of the first circuit: dead time pn 5.5 ns, np 4.3 ns; PG edges 2.0/2.4 ns, NG 1.3/1.4 ns;
+* blk_drv, tt, schematic of the first circuit: dead time pn 5.5 ns, np 4.3 ns;
+* PG edges 2.0/2.4 ns, NG 1.3/1.4 ns;
 * 0.55 nJ a switching cycle, 0.47 nJ of it the switch gates.
 
 * ---------------------------------------------------------------------------

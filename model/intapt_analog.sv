@@ -209,7 +209,8 @@ module intapt_analog (
     bit  fb_decision;
     real due_set, due_pk, due_zc;
 
-    logic act_was, boost_was, pon_was, non_was, pken_was, zcen_was;
+    // PON and NON as the driver takes them: both high turns both switches off
+    logic act_was, boost_was, p_cmd_was, n_cmd_was, pken_was, zcen_was;
 
     // ------------------------------------------------------------------------
     // Equations
@@ -384,12 +385,9 @@ module intapt_analog (
     // integrate to t_end: fine steps while current can flow, else one step
     task advance(input real t_end);
         real h;
-        bit  pending;
-        pending = p_on || n_on || due_p_on != NEVER || due_p_off != NEVER
-                || due_n_on != NEVER || due_n_off != NEVER;
         while (t_end - t_state > 1e-6) begin
             h = t_end - t_state;
-            if ((pending || i != 0) && h > FINE_NS)
+            if (active() && h > FINE_NS)
                 h = FINE_NS;
             step(h);
         end
@@ -404,7 +402,11 @@ module intapt_analog (
     endfunction
 
     task take_inputs(input real now);
-        real off_at;
+        real  off_at;
+        logic p_cmd, n_cmd;
+
+        p_cmd = pon && !non;
+        n_cmd = non && !pon;
 
         // turn-offs first, so that a hand-over sees them
         if (act_was && !act) begin
@@ -412,12 +414,12 @@ module intapt_analog (
             fb_decision = 0;
             due_set     = NEVER;
         end
-        if (pon_was && !pon) begin
+        if (p_cmd_was && !p_cmd) begin
             if (p_on)
                 due_p_off = now + p_off_delay;
             due_p_on = NEVER;
         end
-        if (non_was && !non) begin
+        if (n_cmd_was && !n_cmd) begin
             if (n_on)
                 due_n_off = now + n_off_delay;
             due_n_on = NEVER;
@@ -432,16 +434,14 @@ module intapt_analog (
         end
 
         // turn-ons wait for the other switch to be off plus the dead time
-        if (!non_was && non) begin
+        if (!n_cmd_was && n_cmd) begin
             off_at   = p_on ? due_p_off : last_p_off;
             due_n_on = later(now, off_at + dead_pn);
         end
-        if (!pon_was && pon) begin
+        if (!p_cmd_was && p_cmd) begin
             off_at   = n_on ? due_n_off : last_n_off;
             due_p_on = later(now + p_on_delay, off_at + dead_np);
         end
-        if (pon && non)
-            $fatal(1, "intapt_analog: PON and NON high together at %0.3f ns", now);
 
         if (!pken_was && pken && i >= pk_threshold)
             due_pk = now + pk_delay(slope * 1e3);
@@ -453,8 +453,8 @@ module intapt_analog (
 
         act_was   = act;
         boost_was = boost;
-        pon_was   = pon;
-        non_was   = non;
+        p_cmd_was = p_cmd;
+        n_cmd_was = n_cmd;
         pken_was  = pken;
         zcen_was  = zcen;
     endtask
@@ -596,8 +596,8 @@ module intapt_analog (
         fb_decision = 0;
         act_was     = 0;
         boost_was   = 0;
-        pon_was     = 0;
-        non_was     = 0;
+        p_cmd_was   = 0;
+        n_cmd_was   = 0;
         pken_was    = 0;
         zcen_was    = 0;
         update_outputs();

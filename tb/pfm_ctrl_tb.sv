@@ -61,15 +61,7 @@ module pfm_ctrl_tb;
 
     wire [5:0] outputs = {zcen, pken, non, pon, boost, act};
 
-    // The model sees the outputs one step late, all at once: the zero-delay
-    // gates of a hand-over change them in an arbitrary order of delta
-    // cycles, which can raise pon a delta before non falls.
-    logic [5:0] seen = '0;
-
-    always @(outputs or connected)
-        fork
-            #STEP seen = connected ? outputs : 6'b0;
-        join_none
+    wire [5:0] seen = connected ? outputs : 6'b0;
 
     intapt_analog analog (
         .act    (seen[ACT]),

@@ -14,7 +14,7 @@ KIT = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd")
 LIB = os.path.join(KIT, "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 CELL_MODELS = [os.path.join(KIT, "verilog", "primitives.v"),
                os.path.join(KIT, "verilog", "sky130_fd_sc_hd.v")]
-JOBS = 2
+JOBS = 1                                    # one core, as signoff counts a run
 
 # the model's scenario: VOUT 1.40 V below a 1.5 V target, so the wake-up
 # ends in back-to-back pulses handed over directly, then pulses from idle

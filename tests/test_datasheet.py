@@ -11,6 +11,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 import make_datasheet  # noqa: E402
+from raw_case import write_raw  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 RUN = "a test run"
@@ -20,17 +21,6 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 # ----------------------------------------------------------------------------
 # Run tree
 # ----------------------------------------------------------------------------
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    header = ["Title: case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header) + "\nBinary:\n").encode() + body)
-
-
 def between(t, begin_us, end_us):
     return (t > begin_us * 1e-6) & (t < end_us * 1e-6)
 

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from raw_case import write_raw  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 0.1e-9
@@ -221,17 +222,6 @@ def test_stored_change_sign():
 # ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    header = ["Title: case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header) + "\nBinary:\n").encode() + body)
-
-
 def test_raw_round_trip(tmp_path):
     path = tmp_path / "case.raw"
     write_raw(path, {"time": np.array([0.0, 1.0, 2.0]), "gate_p": np.array([0.0, 3.3, 0.0])})

@@ -119,9 +119,9 @@ The same run printed V(SET), V(PK) and V(ZC) in standby and power-down below
 0.1 mV at every corner and the bias line's overshoot at EN rising below
 0.01 mV (start). Standby starts from the logic's state after the wake-up,
 taken from an Icarus run of the same netlist (`flow/ready_state.py`); at tt
-and ff_cold it reads what the full 4 us wake-up on transistors read before
-(3.199 and 3.496 uA against 3.198 and 3.499 uA; doc/failures.md, whole
-circuit 14). The efficiency leaves out the logic's own switching energy,
+and ff_cold it reads what the full 4 us wake-up on transistors read in the
+clean-clone run of commit 8aeda02 (3.199 and 3.496 uA against 3.198 and
+3.499 uA; doc/failures.md, whole circuit 14). The efficiency leaves out the logic's own switching energy,
 which d_cosim does not model: run as kit transistors (`blk_logic_energy`,
 `signoff sim signoff/intapt.toml` at tt, schematic, on the logic before
 its reset flops became kit cells), the logic draws 24.3 pJ a pulse,
