@@ -56,7 +56,7 @@ The pins are listed in the table below.
 The datasheet (`doc/datasheet.md`) gives every row of the specification
 and of the project at each corner, with its curves; `make datasheet` writes
 it from the figures that a sign-off run leaves. The table below was made by
-one whole run of `.ci/run` on a clean clone of commit e200775 (`signoff run`
+one whole run of `.ci/run` on a clean clone of commit 9e5d19f (`signoff run`
 of `signoff/drv.toml`, then of `signoff/intapt.toml`). Every figure in it
 comes from that run's `signoff/intapt.toml`, at the corner of its column,
 with the pins that its label pins (VIN, VDD) and, where the label says so,
@@ -235,18 +235,18 @@ Some block budgets are not met, though no row fails on them:
 
 ### Cost
 
-The clean-clone run of commit e200775 took 21 minutes 49 s of wall time on
-this machine's 8 cores (`.ci/run`, exit 0) and 164 CPU-minutes (162 user,
+The clean-clone run of commit 9e5d19f took 22 minutes 44 s of wall time on
+this machine's 8 cores (`.ci/run`, exit 0) and 168 CPU-minutes (166 user,
 2 system, from `times` at the end of `.ci/run`, which counts every process
-that it ran). Its simulation runs lasted 159 minutes in all (the sum of each
-run's wall time, with up to eight running at once): loop 55 (9.5 to 12.7 a
-corner), start 37 (1.1 to 1.9 a run, with its 20 mismatch samples at tt),
-standby 31 (5.3 to 7.0 a corner), blk_pkdet 10 (with its 40 samples),
-lowvout 7, pdown 6, blk_zcd 4, the model 4 (0.6 to 0.8 a corner, block runs
-included), the flow 3, blk_drv 1.6 and the logic bench 0.4; the faults took
-57 s. An earlier clean-clone run of commit 84550fe, which differed only in
-this README and a key of the stress row, gave the same figures in 20
-minutes 26 s and 153 CPU-minutes. Outside CI, blk_logic_energy takes about
+that it ran). Its simulation runs lasted 164 minutes in all (the sum of each
+run's wall time, with up to eight running at once): loop 56 (10.0 to 13.1 a
+corner), start 37 (1.1 to 1.8 a run, with its 20 mismatch samples at tt),
+standby 34 (5.7 to 7.4 a corner), blk_pkdet 10 (with its 40 samples),
+lowvout 8, pdown 6.5, blk_zcd 4, the model 4 (0.7 to 0.9 a corner, block
+runs included), the flow 3, blk_drv 1.4 and the logic bench 0.7; the faults
+took 62 s. Two earlier clean-clone runs, of commits 84550fe and e200775,
+gave the same figures in 20 minutes 26 s (153 CPU-minutes) and 21 minutes
+49 s (164 CPU-minutes). Outside CI, blk_logic_energy takes about
 27 minutes at tt on a loaded machine, `make crossed` 5.3 CPU-minutes and
 `make mismatch` 173 CPU-minutes.
 
