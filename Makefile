@@ -11,7 +11,7 @@ LOGIC      := build/logic
 LAYOUT     := build/layout
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout png sim check test signoff bench datasheet clean
+.PHONY: all logic layout png sim check test signoff release bench datasheet clean
 
 all: logic
 
@@ -41,7 +41,7 @@ $(LOGIC)/pfm_logic_ready.ic: $(LOGIC)/pfm_ctrl.v flow/ready_state.py flow/gates_
 layout: $(LAYOUT)/drv.gds $(LAYOUT)/drv_merged.spice
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked
-$(LAYOUT)/drv.gds: layout/drv.tcl
+$(LAYOUT)/drv.gds: layout/drv.tcl layout/drv_vg.tcl
 	mkdir -p $(LAYOUT)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/drv.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
@@ -82,11 +82,15 @@ crossed: logic layout
 	    --samples 0 -j $(JOBS) --out build/crossed
 
 # whole-converter peak current over 20 mismatch samples at ss_hot and
-# ff_cold, outside CI; figures in build/mismatch
+# ff_cold, outside CI; figures in build/mismatch, and their values kept in
+# doc/mismatch_values.csv for the datasheet
 .PHONY: mismatch
 mismatch: logic layout
 	signoff sim benches/mismatch.toml start lowvout --corner ss_hot,ff_cold \
 	    --samples 20 -j $(JOBS) --out build/mismatch
+	commit=$$(git describe --always --dirty) && \
+	    { echo "# written by make mismatch (benches/mismatch.toml) on commit $$commit"; \
+	      cat build/mismatch/spec/values.csv; } > doc/mismatch_values.csv
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -99,6 +103,11 @@ signoff: logic layout
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 check: test signoff
+
+# the release bars on every configuration: nothing may be open but rows
+# recorded as out of reach
+release: logic layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c --release || status=1; done; exit $$status
 
 # the datasheet and its curves, from the figures of the last sign-off run
 datasheet:

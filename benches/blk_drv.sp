@@ -230,12 +230,41 @@ meas tran ipon avg idrv from=500n to=590n
 * energy of one full cycle (np at 700 to np at 900)
 meas tran egate integ pdrv from=690n to=890n
 
-* every hand-over
-echo "deadtime_pn_ns = $&dpn1"
-echo "deadtime_pn_ns = $&dpn2"
-echo "deadtime_pn_ns = $&dpn3"
-echo "deadtime_np_ns = $&dnp1"
-echo "deadtime_np_ns = $&dnp2"
+* off gate's largest drive while the other switch is on, up to the next
+* command: LX swings across the off switch's gate-drain capacitance
+let w2 = 695n
+meas tran offp1 max vgp from=$&nr1 to=$&w2
+let w2 = 895n
+meas tran offp2 max vgp from=$&nr2 to=$&w2
+let w2 = 1095n
+meas tran offp3 max vgp from=$&nr3 to=$&w2
+let w2 = 795n
+meas tran offn1 max vgn from=$&pr1 to=$&w2
+let w2 = 995n
+meas tran offn2 max vgn from=$&pr2 to=$&w2
+
+* every hand-over; a dead time stands only if the outgoing gate stays below
+* the on level while the other switch is on
+let rebound = 0
+foreach x $&offp1 $&offp2 $&offp3 $&offn1 $&offn2
+  if $x > 0.5
+    let rebound = 1
+  end
+end
+if rebound = 0
+  echo "deadtime_pn_ns = $&dpn1"
+  echo "deadtime_pn_ns = $&dpn2"
+  echo "deadtime_pn_ns = $&dpn3"
+  echo "deadtime_np_ns = $&dnp1"
+  echo "deadtime_np_ns = $&dnp2"
+else
+  echo "blk_drv: an off gate went back above 0.5 V while the other switch was on"
+end
+echo "off_gate_v = $&offp1"
+echo "off_gate_v = $&offp2"
+echo "off_gate_v = $&offp3"
+echo "off_gate_v = $&offn1"
+echo "off_gate_v = $&offn2"
 let x = tpp*1e9
 echo "tpd_pon_pg_ns = $&x"
 * the same delay by kind of edge: PON up from idle, PON down (pn), PON up at np

@@ -135,12 +135,14 @@ def handovers(t, pon, non):
     return paired(pon_down, non_up), paired(non_down, pon_up)
 
 
-def deadtimes(t, gate_p, gate_n, pon, non):
-    """Dead time of each hand-over edge, in seconds: (pn list, np list).
+def handover_edges(t, gate_p, gate_n, pon, non):
+    """Each hand-over's gate edges: {"pn": [...], "np": [...]} of tuples
+    (command, outgoing off, incoming on, end), where end is the incoming
+    switch's next turn-off or the end of the run.
 
     gate_p is the PMOS gate drive (VIN - PG), gate_n the NMOS one (NG - PGND).
-    Dead time runs from the outgoing gate drive falling below 0.5 V to the
-    incoming one rising above it; an overlap gives a negative figure.
+    A command too close to the end of the run has no answer yet and is left
+    out; a gate that does not answer its command fails.
     """
     pn_commands, np_commands = handovers(t, pon, non)
     p_off = crossings(t, gate_p, GATE_ON_V, False)
@@ -148,21 +150,56 @@ def deadtimes(t, gate_p, gate_n, pon, non):
     n_off = crossings(t, gate_n, GATE_ON_V, False)
     n_on = crossings(t, gate_n, GATE_ON_V, True)
 
-    def intervals(commands, off_edges, on_edges, label):
+    def edges(commands, off_edges, on_edges, in_off_edges, label):
         result = []
         for command in commands:
-            # a command too close to the end of the run has no answer yet
             if command > t[-1] - EDGE_SEARCH_S:
                 continue
             start = command - HANDOVER_TOL_S
             off, on = first_after(off_edges, start), first_after(on_edges, start)
             if off is None or on is None:
                 raise MeasureError(f"{label} hand-over at {command * 1e9:.1f} ns: a gate did not switch")
-            result.append(on - off)
+            end = first_after(in_off_edges, on, span=t[-1] - on)
+            result.append((command, off, on, t[-1] if end is None else end))
         return result
 
-    return (intervals(pn_commands, p_off, n_on, "pn"),
-            intervals(np_commands, n_off, p_on, "np"))
+    return {"pn": edges(pn_commands, p_off, n_on, n_off, "pn"),
+            "np": edges(np_commands, n_off, p_on, p_off, "np")}
+
+
+def offgate_drives(t, gate_p, gate_n, pon, non):
+    """Largest drive of the outgoing gate while the incoming switch is on, at
+    each hand-over, in volts: (pn list, np list). LX swings across the off
+    switch's gate-drain capacitance then. A gate that goes back above the on
+    level after its turn-off fails."""
+    gates = {"pn": gate_p, "np": gate_n}
+    result = {}
+    for kind, edges in handover_edges(t, gate_p, gate_n, pon, non).items():
+        gate = gates[kind]
+        rises = crossings(t, gate, GATE_ON_V, True)
+        values = []
+        for command, off, on, end in edges:
+            if np.any((rises > off) & (rises <= end)):
+                raise MeasureError(f"{kind} hand-over at {command * 1e9:.1f} ns: the outgoing gate "
+                                   f"went back above {GATE_ON_V} V while the other switch was on")
+            window = (t >= max(on, off)) & (t <= end)
+            values.append(float(gate[window].max()) if np.any(window) else GATE_ON_V)
+        result[kind] = values
+    return result["pn"], result["np"]
+
+
+def deadtimes(t, gate_p, gate_n, pon, non):
+    """Dead time of each hand-over edge, in seconds: (pn list, np list).
+
+    Dead time runs from the outgoing gate drive falling below 0.5 V to the
+    incoming one rising above it; an overlap gives a negative figure. A dead
+    time stands only if the outgoing gate stays below the on level until the
+    incoming switch turns off again (offgate_drives).
+    """
+    offgate_drives(t, gate_p, gate_n, pon, non)
+    edges = handover_edges(t, gate_p, gate_n, pon, non)
+    return ([on - off for _, off, on, _ in edges["pn"]],
+            [on - off for _, off, on, _ in edges["np"]])
 
 
 def requests(t, setv, t0, t1):
@@ -322,6 +359,8 @@ def start_figures(vectors, pulses, np_edges):
         raise MeasureError(f"{len(dead_np)} direct np hand-overs, {np_edges} needed")
     figures += [("deadtime_pn_ns", value * 1e9) for value in dead_pn]
     figures += [("deadtime_np_ns", value * 1e9) for value in dead_np]
+    off_pn, off_np = offgate_drives(t, gp, gn, pon, non)
+    figures += [("off_gate_v", value) for value in off_pn + off_np]
     return figures
 
 

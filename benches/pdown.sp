@@ -1,14 +1,16 @@
 Intapt pdown: power-down current, switches off, output floating
 * ============================================================================
-* pdown.sp  EN low with the clock running, then VIN ramped with VDD at 0
+* pdown.sp  EN low: clock running, VIN back without VDD, then VDD back
 * ============================================================================
 * Phase 1 (0 to 1.5 us): both supplies up, EN low, CLK at 32 MHz, VOUT held
 * at 1.5 V through the inductor, judged from 0.5 to 1.5 us. Phase 2: VDD, VIN
 * and the clock drop to 0 by 2 us, VIN ramps back from 2 to 5 us with VDD
 * still at 0, and is judged once settled (7.5 to 8.5 us: the 4.7 uF board
 * capacitor charges through 0.1 ohm, and while VIN still moves the switch's
-* 100 pF drain junction passes microamps into LX). The logic runs as kit
-* transistors.
+* 100 pF drain junction passes microamps into LX). Phase 3: VDD returns over
+* 10 us (8.5 to 18.5 us) with VIN present and EN low, and the switches are
+* judged through the whole return and after it, to 20 us; the logic wakes
+* from VDD absent. The logic runs as kit transistors.
 
 .include ../cells/intapt.sp
 .include ../build/logic/pfm_logic_gates.sp
@@ -16,7 +18,7 @@ Intapt pdown: power-down current, switches off, output floating
 
 * supplies and references
 Vsup_in  sup_in   0 PWL(0 {vin} 1.5u {vin} 2u 0 5u {vin})
-Vsup_dd  sup_dd   0 PWL(0 {vdd} 1.5u {vdd} 2u 0)
+Vsup_dd  sup_dd   0 PWL(0 {vdd} 1.5u {vdd} 2u 0 8.5u 0 18.5u {vdd})
 Vref1    ref1_src 0 0.5
 Vref2    ref2_src 0 0.4
 Ven      en_src   0 0
@@ -41,7 +43,7 @@ Rhold    hold vout 0.01
 set num_threads=1
 save v(xdut.set) v(xdut.pk) v(xdut.zc) v(xdut.pg) v(xdut.ng) v(vin) v(pgnd)
 + v(ibias) i(vpin_in) i(vpin_dd) i(vpin_ib) i(vpin_fb) i(vil)
-tran 1n 8.5u 0 10n
+tran 1n 20u 0 10n
 
 * phase 1: enabled supplies, EN low
 let ioff = i(vpin_in) + i(vpin_dd) + i(vpin_ib) + i(vpin_fb)
@@ -72,7 +74,7 @@ meas tran vgs_n2 MAX vgs_n FROM=7.5u TO=8.5u
 meas tran vgs_ramp_p MAX vgs_p FROM=2u TO=7.5u
 meas tran vgs_ramp_n MAX vgs_n FROM=2u TO=7.5u
 meas tran iout2_avg AVG iout FROM=7.5u TO=8.5u
-meas tran ibias_peak2 MAX v(ibias) FROM=1.5u TO=8.5u
+meas tran ibias_peak2 MAX v(ibias) FROM=1.5u TO=20u
 let vgs_on_max_v = (vgs_p2 + vgs_n2 + abs(vgs_p2 - vgs_n2)) / 2
 let vgs_ramp_v = (vgs_ramp_p + vgs_ramp_n + abs(vgs_ramp_p - vgs_ramp_n)) / 2
 let iout_ua = abs(iout2_avg) * 1e6
@@ -81,5 +83,11 @@ echo "vgs_on_max_v = $&vgs_on_max_v"
 echo "vgs_ramp_v = $&vgs_ramp_v"
 echo "iout_ua = $&iout_ua"
 echo "ibias_peak_v = $&ibias_peak_v"
+
+* phase 3: VDD back with VIN present and EN low, through the return and after
+meas tran vgs_p3 MAX vgs_p FROM=8.5u TO=20u
+meas tran vgs_n3 MAX vgs_n FROM=8.5u TO=20u
+let vgs_on_max_v = (vgs_p3 + vgs_n3 + abs(vgs_p3 - vgs_n3)) / 2
+echo "vgs_on_max_v = $&vgs_on_max_v"
 .endc
 .end

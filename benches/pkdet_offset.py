@@ -16,6 +16,10 @@ shares add as root sum of squares. Referred to M2, whose gate-source offset
 sits directly on the replica's drain, the same figures are the sense loop's
 input-referred offset.
 
+Matched units are drawn as separate instances named NAME_1, NAME_2, ... so
+that each draws its own mismatch; each unit gets its own line, and the group
+gets a line of its own under NAME, the root sum of squares of its units.
+
 Run by signoff as a command bench; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
 and works in $SIGNOFF_DIR. Prints "name = value" lines.
 """
@@ -133,6 +137,28 @@ def shares(devices, trips, base, table, step=STEP_V):
     return result, math.sqrt(sum(share ** 2 for *_, share in result))
 
 
+def groups(result):
+    """(block, group, share) of each group of units NAME_1, NAME_2, ...: the
+    root sum of squares of its units' shares, in order of first appearance."""
+    found, singles = {}, set()
+    for (block, name, *_), _, share in result:
+        unit = re.fullmatch(r"(.+)_\d+", name)
+        if unit:
+            found.setdefault((block, unit.group(1)), []).append(share)
+        else:
+            singles.add((block, name))
+    clash = [key for key in found if key in singles]
+    if clash:
+        raise OffsetError(f"{clash[0][1]}: a device and a group of units share the name")
+    return [(block, group, math.sqrt(sum(share ** 2 for share in shares)))
+            for (block, group), shares in found.items()]
+
+
+def tag(block, name):
+    """Figure name of a device or group: front_NAME or cmp_NAME without the x."""
+    return ("front_" if block == "pkdet_front" else "cmp_") + name[1:]
+
+
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
@@ -216,6 +242,7 @@ def main():
             raise OffsetError(f"ngspice exited with {run.returncode}")
         trips, base = trip_points(run.stdout)
         result, total = shares(devices, trips, base, table)
+        grouped = groups(result)
     except OffsetError as error:
         print(f"pkdet_offset: {error}", file=sys.stderr)
         return 1
@@ -229,9 +256,11 @@ def main():
     print(f"offset_sigma_ma = {total * 1e3:.6g}")
     print(f"offset_sigma_uv = {abs(total / reference) * 1e6:.6g}")
     for (block, name, *_), slope, share in result:
-        tag = ("front_" if block == "pkdet_front" else "cmp_") + name[1:]
-        print(f"share_ma_{tag} = {abs(share) * 1e3:.6g}")
-        print(f"share_uv_{tag} = {abs(share / reference) * 1e6:.6g}")
+        print(f"share_ma_{tag(block, name)} = {abs(share) * 1e3:.6g}")
+        print(f"share_uv_{tag(block, name)} = {abs(share / reference) * 1e6:.6g}")
+    for block, group, share in grouped:
+        print(f"share_ma_{tag(block, group)} = {share * 1e3:.6g}")
+        print(f"share_uv_{tag(block, group)} = {abs(share / reference) * 1e6:.6g}")
     return 0
 
 

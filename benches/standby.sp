@@ -8,7 +8,10 @@ Intapt standby: enabled quiescent current with the clock gated
 * act and ready set, every other register clear, the clock gate closed. EN
 * is high from the start and the analog blocks start from their operating
 * point. The wake-up count itself runs in start at every corner. Quiescent
-* current sums the VIN, VDD, IBIAS and FB pin currents over a 2 us window.
+* current sums the VIN, VDD, IBIAS and FB pin currents over a 2 us window,
+* and the current that the macro draws from the held output into LX (the off
+* NMOS's leakage to PGND, less what the off PMOS passes from VIN, which the
+* VIN pin already counts); none is added where LX gives current out.
 
 .include ../cells/intapt.sp
 .include ../build/logic/pfm_logic_gates.sp
@@ -42,10 +45,13 @@ Rhold    hold vout 0.01
 .control
 set num_threads=1
 save v(xdut.set) v(xdut.pk) v(xdut.zc) v(xdut.boost) v(xdut.act) v(xdut.pg)
-+ v(xdut.ng) i(vpin_in) i(vpin_dd) i(vpin_ib) i(vpin_fb) v(vin) v(en)
++ v(xdut.ng) i(vpin_in) i(vpin_dd) i(vpin_ib) i(vpin_fb) i(vil) v(vin) v(en)
 tran 1n 2.5u 0 5n
 let iq = i(vpin_in) + i(vpin_dd) + i(vpin_ib) + i(vpin_fb)
 meas tran iq_avg AVG iq FROM=0.5u TO=2.5u
+* into LX from the output: the winding current, output to LX
+let ilx = -i(vil)
+meas tran ilx_avg AVG ilx FROM=0.5u TO=2.5u
 meas tran pg_min MIN v(xdut.pg) FROM=0.5u TO=2.5u
 meas tran ng_max MAX v(xdut.ng) FROM=0.5u TO=2.5u
 meas tran set_v AVG v(xdut.set) FROM=0.5u TO=2.5u
@@ -60,8 +66,10 @@ if act_min lt 0.8 or boost_max gt 0.8
   quit 1
 end
 
-let iq_ua = iq_avg * 1e6
+let ilx_ua = ilx_avg * 1e6
+let iq_ua = (iq_avg + (ilx_avg + abs(ilx_avg)) / 2) * 1e6
 echo "iq_ua = $&iq_ua"
+echo "ilx_ua = $&ilx_ua"
 echo "set_v = $&set_v"
 echo "pk_v = $&pk_v"
 echo "zc_v = $&zc_v"

@@ -4,13 +4,13 @@
 * PON high pulls PG to PGND (PMOS on); NON high drives NG to VIN (NMOS on).
 * PON = NON = 0, or both high, leaves PG = VIN and NG = 0.
 * Path: VDD-domain buffers -> cross-coupled level shifters -> go gates (NAND of
-* own input, other input low, other gate sensed off, VDD present) -> tapers.
-* Loads (blk_drv_qg, tt): pswitch gate 88 pC over 0..3.3 V (27 pF equivalent),
-* 76 pC with full Vds; nswitch 53 pC (16 pF), 45 pC; 66..101 pC and 40..59 pC
-* over the five corners.
-* blk_drv, tt, schematic of the first circuit: dead time pn 5.5 ns, np 4.3 ns;
-* PG edges 2.0/2.4 ns, NG 1.3/1.4 ns;
-* 0.55 nJ a switching cycle, 0.47 nJ of it the switch gates.
+* own input, other input low, other gate sensed off, VDD good) -> tapers.
+* VIN and VDD may come up in either order: until the detector finds VDD good
+* both go gates are shut, so PG stays at VIN and NG at PGND.
+* Loads (blk_drv_qg, tt, LX slewing through 20 ohm): pswitch gate 101 pC
+* (31 pF equivalent), nswitch 62 pC (19 pF); 87..116 pC and 55..70 pC over
+* the five corners.
+* 0.55 nJ a switching cycle at tt (blk_drv), most of it the switch gates.
 
 * ---------------------------------------------------------------------------
 * thick-oxide inverter in the VIN domain (units of W x m)
@@ -51,7 +51,105 @@ XM4 OUT  OUTB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.75 L=1 m=1
 .ends drv_ls
 
 * ---------------------------------------------------------------------------
+* VDD-good detector: VF follows VDD once VDD has passed 1.21 to 1.40 V and
+* is held at VSS below 1.12 to 1.22 V (blk_drv_novdd, five corners). The
+* shifters' input pairs set their latches from VDD 0.73 V (ff_hot) to
+* 1.00 V (ss_cold), so the go gates stay shut until the latches hold what
+* the logic drives.
+* The sense device is a thick NMOS, as the shifters' input pairs are, so the
+* threshold follows theirs over corners. 0.1 to 0.2 uA from VDD while VDD is
+* good; nothing from VIN but leakage, with VDD present or absent.
+.subckt drv_vgood VIN VDD VSS VF
+* load: 12 lvt units in series, 0.1 to 0.2 uA at VDD 1.98 V; unit 1 is
+* bypassed while VDD is not good, so the rising threshold is 0.09 to 0.18 V
+* above the falling one
+XL1  VDD VSS l1  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL2  l1  VSS l2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL3  l2  VSS l3  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL4  l3  VSS l4  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL5  l4  VSS l5  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL6  l5  VSS l6  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL7  l6  VSS l7  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL8  l7  VSS l8  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL9  l8  VSS l9  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL10 l9  VSS l10 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL11 l10 VSS l11 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XL12 l11 VSS s   VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XLH  VDD g1  l1  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* sense: six thick units in series, W0.42 L20 each; pulls s low once VDD
+* drives them past the load
+XS1 s  VDD m1  VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XS2 m1 VDD m2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XS3 m2 VDD m3  VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XS4 m3 VDD m4  VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XS5 m4 VDD m5  VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XS6 m5 VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* g1 high when good; a thick NMOS, as no gate above VDD can drive the latch
+* before one thick threshold, and s sits up to 0.46 V when low (ff_hot)
+XI1p g1 s  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XI1n g1 s  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XI2p gb g1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XI2n gb g1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* VIN-domain latch, set by g1 and reset by gb; no static current. Weak PMOS
+* and strong NMOS: at ss, -30 C, VIN 3.6 V the NMOS must win with only VDD
+* at the falling threshold on its gate (about 0.92 V needed against 1.16 V
+* with L2 and W1, which missed the threshold on the extracted driver)
+XPX x y VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XPY y x VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNX x g1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+XNY y gb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073
+* VDD absent: z rises to about VIN - 0.8 V and resets the latch. With VDD
+* present the two long devices leave a few nA for the pull-down to sink.
+XZ1 z1 z1  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XZ2 z2 VDD z1  VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XZ3 z  VDD z2  VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XZ4 z  VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XNZ y  z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* VF, the go gates' foot gate line: VDD while good, VSS otherwise
+XO1 y   okb VIN VSS drv_invh wp=0.42 wn=0.42
+XF1 VF  okb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XF2 VF  okb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+.ends drv_vgood
+
+* ---------------------------------------------------------------------------
 .subckt drv VIN VDD VSS PGND PON NON PG NG
+
+* VDD-good detector
+XVG VIN VDD VSS vf drv_vgood
 
 * level shifters
 XLSP PON lp lpb VIN VDD VSS drv_ls
@@ -74,7 +172,7 @@ XSN3 ngoff NG PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
 XSP PG pgon VIN PGND drv_invh wp=7 lgp=0.5 mp=1 wn=0.42 lgn=20 mn=1
 XSP2 pgon pgoff VIN PGND drv_invh wp=1.5 mp=1 wn=1 mn=1
 
-* PMOS go: pgl low when lp, not ln, NG sensed off, VDD present; lp or lnb falling ends it
+* PMOS go: pgl low when lp, not ln, NG sensed off, VDD good; lp or lnb falling ends it
 XA1 pgl lp    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5
 + ad=0.44 as=0.44 pd=3.58 ps=3.58 nrd=0.19 nrs=0.19
 XA2 pgl lnb   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5
@@ -87,8 +185,9 @@ XA5 a1  lnb   a2  PGND sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
 XA6 a2  ngoff a3  PGND sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
-* VDD foot: with VDD absent the stack is open (R7); wide for 0.6 V overdrive at VDD 1.62, ss
-XA7 a3  VDD   PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
+* foot on vf, VDD through the detector: open with VDD absent (R7) and until
+* VDD is good; wide for 0.6 V overdrive at VDD 1.62, ss
+XA7 a3  vf    PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 * weak pull (R7): holds PG off with VDD absent; the only static current while PG is low,
 * gate at VDD so that it is nearly off with VDD present (blk_drv: 0.02 uA tt, 0.3 uA ff_hot)
@@ -97,7 +196,7 @@ XA8 pgl VDD   a4  VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 XA9 a4  VDD   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
-* NMOS go: ngb low when ln, not lp, PG sensed off, VDD present; ln or lpb falling ends it
+* NMOS go: ngb low when ln, not lp, PG sensed off, VDD good; ln or lpb falling ends it
 XB1 ngb ln    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
 XB2 ngb lpb   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5
@@ -110,23 +209,28 @@ XB5 b1  lpb   b2  PGND sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 XB6 b2  pgoff b3  PGND sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-* VDD foot and weak pull (R7), as for PG
-XB7 b3  VDD   PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=0.5
+* foot on vf and weak pull (R7), as for PG
+XB7 b3  vf    PGND PGND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=0.5
 + ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.019 nrs=0.019
 XB8 ngb VDD   b4  VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XB9 b4  VDD   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
-* PG taper, about x4 a stage: 460 um last stage into 27 pF
+* PG taper, about x4 a stage: 500 um last stage into 31 pF; the last PMOS
+* (340 um) takes PG up in under 3 ns at ss_hot with LX slewing
 XP1 pgl p1  VIN PGND drv_invh wp=5  mp=1  wn=3  mn=1
 XP2 p1  p2  VIN PGND drv_invh wp=10 mp=2  wn=7  mn=1
-XP3 p2  p3  VIN PGND drv_invh wp=10 mp=8  wn=10 mn=3
-XP4 p3  PG  VIN PGND drv_invh wp=10 mp=30 wn=10 mn=16
+XP3 p2  p3  VIN PGND drv_invh wp=10 mp=8  wn=10 mn=4
+XP4 p3  PG  VIN PGND drv_invh wp=10 mp=34 wn=10 mn=16
 
-* NG taper, about x4 a stage: 410 um last stage into 16 pF
+* NG taper, about x4 a stage, into 19 pF. The last NMOS is 350 um, three
+* times what the falling edge needs: when the PMOS turns on at an np hand-over
+* LX rises 4 V in about 0.5 ns, and through the array's gate-drain capacitance
+* it pulled the off NG back up to 0.51 V at ff_hot with 110 um; 350 um holds
+* it near 0.2 V (blk_drv, off_gate_v)
 XN1 ngb n1  VIN PGND drv_invh wp=10 mp=2  wn=7  mn=1
 XN2 n1  n2  VIN PGND drv_invh wp=10 mp=8  wn=10 mn=3
-XN3 n2  NG  VIN PGND drv_invh wp=10 mp=30 wn=10 mn=11
+XN3 n2  NG  VIN PGND drv_invh wp=10 mp=30 wn=10 mn=35
 
 .ends drv

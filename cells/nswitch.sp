@@ -1,9 +1,18 @@
 * ============================================================================
 * nswitch.sp  low-side g5v0d10v5 NMOS power switch array
 * ============================================================================
-* 1000 units of W=10 L=0.5 (10 mm). Ron at VGS 3.3 V is about 0.22 ohm at tt
-* and 0.27 ohm at ss_hot (2.2 and 2.7 kohm.um per unit), inside the 0.3 and
-* 0.45 ohm budgets with the straps below.
+* 1000 units of W=10 L=0.5 (10 mm). Ron with NG at VIN, so that VGS is the
+* corner's own VIN, at 140 mA: the operating point of model/model_switch.sp,
+* which the model bench prints as ron_n_ohm (straps included); the channel
+* alone across the array's inner nodes at the same point:
+*   corner   VIN    channel  with straps
+*   tt       3.3 V  0.225    0.254 ohm
+*   ss_cold  3.0 V  0.208    0.237 ohm
+*   ss_hot   3.0 V  0.297    0.326 ohm
+*   ff_cold  3.6 V  0.175    0.204 ohm
+*   ff_hot   3.6 V  0.243    0.272 ohm
+* (2.25 kohm.um per unit at tt, 2.97 at ss_hot), inside the budgets with the
+* straps below: 0.3 ohm at tt, 0.45 ohm at ss_hot.
 *
 * Floorplan. 25 rows of 40 fingers at a 1.64 um finger pitch and a 14 um row
 * pitch, in one guard ring: 75 um wide (x) by 360 um tall (y), beside the LX

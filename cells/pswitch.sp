@@ -1,11 +1,20 @@
 * ============================================================================
 * pswitch.sp  high-side g5v0d10v5 PMOS power switch array
 * ============================================================================
-* 2000 units of W=10 L=0.5 (20 mm). Ron at VGS -3.3 V is about 0.35 ohm at tt
-* and 0.42 ohm at ss_hot (7.0 and 8.5 kohm.um per unit), inside the 0.45 and
-* 0.7 ohm budgets with the straps below. One more unit of the same size in the
-* middle row is the peak detector's replica (cells/pkdet.sp), so the sense
-* ratio is 2000:1 at the channel.
+* 2000 units of W=10 L=0.5 (20 mm). Ron with PG at PGND, so that |VGS| is the
+* corner's own VIN, at 140 mA: the operating point of model/model_switch.sp,
+* which the model bench prints as ron_p_ohm (straps included); the channel
+* alone across the array's inner nodes at the same point:
+*   corner   VIN    channel  with straps
+*   tt       3.3 V  0.367    0.403 ohm
+*   ss_cold  3.0 V  0.358    0.394 ohm
+*   ss_hot   3.0 V  0.482    0.518 ohm
+*   ff_cold  3.6 V  0.279    0.315 ohm
+*   ff_hot   3.6 V  0.375    0.411 ohm
+* (7.35 kohm.um per unit at tt, 9.64 at ss_hot), inside the budgets with the
+* straps below: 0.45 ohm at tt, 0.7 ohm at ss_hot. One more unit of the same
+* size in the middle row is the peak detector's replica (cells/pkdet.sp), so
+* the sense ratio is 2000:1 at the channel.
 *
 * Floorplan. 25 rows of 80 fingers at a 1.64 um finger pitch and a 14 um row
 * pitch, in one n-well with one guard ring: 140 um wide (x) by 360 um tall (y).

@@ -14,28 +14,90 @@
 * are pulled low. ZCEN high first drives VG above its working level; 1.5 to
 * 2 ns later (Y, LD) the rail comes on and the reference diode charges PR
 * from below at full overdrive, so the loads and VG come up together and MA
-* holds DA low throughout. The reference sink XU reads NBS, a copy of NB
-* taken while ZCEN is low and held on XCS while it is high: XU's own
+* holds DA low throughout. The reference sinks XU_1 to XU_8 read NBS, a copy
+* of NB taken while ZCEN is low and held on XCS while it is high: their own
 * switching charge stays off the shared NB line.
 *
 * blk_zcd, five corners: 23.5 to 26.7 uA on (25.2 at tt), 0.2 uA off at
 * ff_hot; no start-up pulse on ZC, VG within 1 mV 8.6 to 14.9 ns after ZCEN
-* (12.2 at tt; 11.2 to 13.6 over 20 mismatch samples at tt); turn-off
+* (12.2 at tt; 11.1 to 12.9 over 20 mismatch samples at tt); turn-off
 * estimate -4.8 to -0.7 mA at 0.68 mA/ns, +12.5 to +15.7 mA at 0.1 mA/ns.
+* Over 20 mismatch samples at tt, every unit its own instance: -18.9 to
+* +15.8 mA at 0.68 mA/ns (sigma 8.8 mA), -1.4 to +32.4 mA at 0.1 mA/ns
+* (sigma 8.7 mA); 3 and 6 samples outside the +20 / -10 mA budget.
 * Each enable draws 0.1 to 0.35 pC more, peaking at 150 to 350 uA.
 
 .subckt zcd LX PGND ZCEN NB ZC VDD VSS
 
 * ---- reference: 8 NB units into the PMOS diode ----
-* 8 uA, not 4: twice the diode gm, half the settling time of PR
-XU  pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 m=8
+* 8 uA, not 4: twice the diode gm, half the settling time of PR. Every unit
+* here is its own instance, so that each draws its own mismatch.
+XU_1 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_2 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_3 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_4 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_5 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_6 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_7 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XU_8 pr nbs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * PMOS sub-units W=2 L=2 (high ro at DA), 1 uA each: reference 8, MB feed 8, MA load 9
-XP0 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1 m=8
+XP0_1 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XPB vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1 m=8
+XP0_2 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XPA da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1 m=9
+XP0_3 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XP0_4 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XP0_5 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XP0_6 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XP0_7 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XP0_8 pr pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_1 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_2 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_3 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_4 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_5 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_6 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_7 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB_8 vg pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_1 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_2 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_3 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_4 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_5 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_6 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_7 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_8 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPA_9 da pr vdds VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ---- load rail: on 1.5 to 2 ns after ZCEN, at VSS while off ----
@@ -53,8 +115,8 @@ XSSP NB ZCEN nbs VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 * hold capacitor, 0.4 pF
 XCS VSS nbs VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=10 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
-* Two unit dummies take back the channel charge that XU gives NBS when
-* its drain leaves VSS; both edges come with LD.
+* Two unit dummies take back the channel charge that the XU units give NBS
+* when their drain leaves VSS; both edges come with LD.
 XDS1 ld nbs ld VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XDS2 ld nbs ld VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1

@@ -40,6 +40,8 @@ SOURCES = {
     "standby": "extracted driver",
     "pdown": "extracted driver",
     "blk_drv": "extracted driver",
+    "blk_drv_novdd": "extracted driver",
+    "drv_capscale": "extracted driver, capacitance at the corner's factor",
     "blk_pkdet": "schematic",
     "blk_zcd": "schematic",
     "isense": "schematic",
@@ -54,11 +56,21 @@ UNIT_SUFFIXES = ("ns", "us", "v", "mv", "ma", "ua", "pct", "deg", "db")
 HEADLINE = (
     ("vout", "Output voltage, mean, 1.5 V target into 39 ohm"),
     ("efficiency", "Efficiency at 1.5 V into 39 ohm"),
-    ("ipk", "Peak inductor current"),
+    ("ipk", "Peak inductor current, from VOUT 1.45 V"),
+    ("ipk_low_vout", "Peak inductor current, from VOUT 0.1 V"),
+    ("ipk_mismatch", "Peak inductor current, from VOUT 1.45 V, over mismatch samples"),
     ("standby", "Standby current, enabled, clock gated"),
     ("powerdown", "Power-down current, EN low"),
     ("wakeup", "Wake-up, EN to the first switching edge"),
     ("model_wakeup", "Wake-up from 0 V to within 3 % of 1.5 V"),
+)
+# the whole converter's peak current over mismatch (make mismatch, outside
+# CI): its values file and the VOUT of each row, for the headline
+MISMATCH_CONFIG = "benches/mismatch.toml"
+MISMATCH_VALUES = "doc/mismatch_values.csv"
+MISMATCH_HEADLINE = (
+    ("ipk_start_mismatch_corners", "Peak inductor current, from VOUT 1.45 V, over mismatch samples"),
+    ("ipk_low_vout_mismatch_corners", "Peak inductor current, from VOUT 0.1 V, over mismatch samples"),
 )
 STRESS_ROW = "stress_18v"
 MODEL_EFFICIENCY_ROW = "model_efficiency_tt"
@@ -237,13 +249,19 @@ def parse_where(text, path, line):
     return corner, sample, pins
 
 
-def read_values(path):
-    """Lines of a values.csv as dicts (row, corner, sample, pins, value, unit)."""
+def read_values(path, note=None):
+    """Lines of a values.csv as dicts (row, corner, sample, pins, value, unit).
+    With a list as note, a first line "# ..." is taken into it."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error}") from error
+    if note is not None:
+        if not lines or not lines[0] or not lines[0][0].startswith("# ") or len(lines[0]) != 1:
+            raise DatasheetError(f"{path}: no '# ...' line naming its run")
+        note.append(lines[0][0][2:].strip())
+        lines = lines[1:]
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: not a values.csv header")
     values = []
@@ -681,17 +699,22 @@ def corners_table(config):
     return table(["corner", "process", "VDD (V)", "VIN (V)", "temperature (C)", "passives"], lines)
 
 
-def headline_table(by_name, corners):
+def headline_table(by_name, corners, mismatch_rows, mismatch_run):
+    """Headline rows of this run, then the whole converter's peak current over
+    mismatch from its own run, named in the source column."""
     lines = []
-    for name, label in HEADLINE:
-        row = by_name.get(name)
+    for (name, label), rows, source in itertools.chain(
+            ((entry, by_name, None) for entry in HEADLINE),
+            ((entry, mismatch_rows, mismatch_run) for entry in MISMATCH_HEADLINE)):
+        row = rows.get(name)
         if row is None:
             raise DatasheetError(f"headline row {name} is in no configuration")
         if row["corners"] != corners:
             label += f" (at {join_words(row['corners'])})"
         values = row_values(row)
+        where = row["source"] if source is None else f"{row['source']}, {source}"
         lines.append([label, row.get("unit", ""), limit_text(row),
-                      span_text(row, values) if values else "not measured", row["source"]])
+                      span_text(row, values) if values else "not measured", where])
     return table(["parameter", "unit", "limit", "measured", "source"], lines)
 
 
@@ -855,6 +878,16 @@ def build(args):
     attach_values(macro_rows, read_values(macro_values), macro_values)
     attach_values(driver_rows, read_values(driver_values), driver_values)
     by_name = {row["name"]: row for row in macro_rows}
+    mismatch_config = load_config(os.path.join(root, MISMATCH_CONFIG), root)
+    _, mismatch_rows = prepare_rows(mismatch_config, "intapt-mismatch")
+    wanted = {name for name, _ in MISMATCH_HEADLINE}
+    mismatch_rows = [row for row in mismatch_rows if row["name"] in wanted]
+    mismatch_path = os.path.join(root, args.mismatch)
+    note = []
+    mismatch_values = [entry for entry in read_values(mismatch_path, note)
+                       if entry["row"] in wanted]
+    attach_values(mismatch_rows, mismatch_values, mismatch_path)
+    mismatch_run = f"{note[0]}, outside CI"
     for name in (STRESS_ROW, MODEL_EFFICIENCY_ROW, LOOP_EFFICIENCY_ROW,
                  LOOP_EFFICIENCY_TT_ROW, WAKEUP_ROW):
         if name not in by_name:
@@ -931,7 +964,9 @@ def build(args):
         "generated_note": f"*{generated_note(run)} The configurations are "
                           f"`{args.config}` and `{DRIVER_CONFIG}`.*",
         "run": run,
-        "headline_table": headline_table(by_name, corners),
+        "headline_table": headline_table(by_name, corners,
+                                         {row["name"]: row for row in mismatch_rows},
+                                         mismatch_run),
         "block_diagram": first_fence(diagram_lines, "the block diagram"),
         "pin_table": first_table(diagram_lines, "pins"),
         "stress_sentence": stress_sentence(by_name[STRESS_ROW]),
@@ -975,6 +1010,8 @@ def main(argv=None):
     parser.add_argument("--config", default=MACRO_CONFIG, help="the macro's configuration")
     parser.add_argument("--build", help="sign-off output (default: build/signoff)")
     parser.add_argument("--out", help="folder of the datasheet and curves (default: doc)")
+    parser.add_argument("--mismatch", default=MISMATCH_VALUES,
+                        help="values of the whole converter's mismatch run (make mismatch)")
     args = parser.parse_args(argv)
     try:
         build(args)

@@ -387,12 +387,18 @@ tap_line $x_domain_right 0 $x_domain_right $y_domain_top
 rect isosub [expr {$x_domain_left-0.6}] 0 [expr {$x_domain_right+0.6}] [expr {$y_domain_top+0.6}]
 
 # ===========================================================================
+# VDD-good detector cell (layout/drv_vg.tcl), left of the shifters
+# ===========================================================================
+source ../../layout/drv_vg.tcl
+
+# ===========================================================================
 # top cell
 # ===========================================================================
 load drv -silent
 box 0 0 0 0
 getcell drv_ls child 0 0 parent 0 0
 getcell drv_ls child 0 0 parent 0 0 v
+getcell drv_vg child 0 0 parent -1um 0
 tap_line $x_domain_left 0 $x_domain_right 0
 # level shifter nets in the top cell's frame (PG half; NG half mirrored)
 set x_outb [param m1 cx]; set x_out [param m2 cx]
@@ -536,13 +542,13 @@ weak_pull -1 bw $x_ngb ngb
 # tt and 59 mA at ff_cold, the same straps.
 set x [expr {$x_ngb+1.425}]
 set x_input $x_pgl
-foreach {tag wp mp wn mn o} {p1 5 1 3 1 p1  p2 10 2 7 1 p2  p3 10 8 10 3 p3} {
+foreach {tag wp mp wn mn o} {p1 5 1 3 1 p1  p2 10 2 7 1 p2  p3 10 8 10 4 p3} {
     set x_ring [column $tag 1 $x $wp 0.5 $mp $wn 0.5 $mn $x_input $o]
     set x_input [expr {$x_ring+0.475}]
     spine 1 [expr {$x_ring-0.15}] [expr {$x_ring+1.1}]
     set x [expr {$x_ring+0.95}]
 }
-set x_pg [column p4 1 $x 10 0.5 30 10 0.5 16 [expr {$x-0.475}] PG]
+set x_pg [column p4 1 $x 10 0.5 34 10 0.5 16 [expr {$x-0.475}] PG]
 spine 1 [expr {$x_pg-0.15}] [expr {$x_pg+5.0}]
 set x [expr {$x_ngb+1.425}]
 set x_input $x_ngb
@@ -552,7 +558,7 @@ foreach {tag wp mp wn mn o} {n1 10 2 7 1 n1  n2 10 8 10 3 n2} {
     spine -1 [expr {$x_ring-0.15}] [expr {$x_ring+1.1}]
     set x [expr {$x_ring+0.95}]
 }
-set x_ng [column n3 -1 $x 10 0.5 30 10 0.5 11 [expr {$x-0.475}] NG]
+set x_ng [column n3 -1 $x 10 0.5 30 10 0.5 35 [expr {$x-0.475}] NG]
 spine -1 [expr {$x_ng-0.15}] [expr {$x_ng+5.0}]
 
 # ---------------------------------------------------------------------------
@@ -673,17 +679,25 @@ rect m4 $x_pgoff [expr {$y_pgoff-0.2}] [expr {$x_right-0.6}] [expr {$y_pgoff+0.2
 via3 $x_pgoff $y_pgoff
 rect m3 [expr {$x_pgoff-0.25}] $y_pgoff [expr {$x_pgoff+0.25}] $y_track2
 feed $x_pgoff $y_track2 b 0
-# VDD: one met3 line through both shifters, tracks to the feet and weak pulls
+# VDD: one met3 line through both shifters, tracks to the weak pulls; the
+# feet take vf, VDD switched by the detector, on the channel tracks
 rect m3 [expr {$x_vdd-0.2}] [expr {-$y_vdd}] [expr {$x_vdd+0.2}] $y_vdd
 foreach s {1 -1} tag {b a} w {aw bw} {
-    via3 $x_vdd [expr {$s*$y_vdd_channel}]
     set xf [gate_x ${tag}7 0]
-    rect m4 $x_vdd [expr {$s*$y_vdd_channel-0.2}] $xf [expr {$s*$y_vdd_channel+0.2}]
+    rect m4 -1.0 [expr {$s*$y_vdd_channel-0.2}] $xf [expr {$s*$y_vdd_channel+0.2}]
     via123 $xf [expr {$s*$y_vdd_channel}]
     rect m1 [expr {$xf-0.15}] [expr {$s*$y_vdd_channel}] [expr {$xf+0.15}] [pad_centre ${tag}7 [expr {$s>0 ? "t" : "b"}]]
     via3 $x_vdd [expr {$s*$y_vdd}]
     rect m4 $x_vdd [expr {$s*$y_vdd-0.25}] [gate_x $w 0] [expr {$s*$y_vdd+0.25}]
 }
+
+# detector: VDD from the met3 line, VSS from the shifters' domain ring, VIN
+# from the NG half's plate; vf named on its track
+rect m3 -1.0 19.8 [expr {$x_vdd+0.2}] 20.2
+rect m1 -1.0 4.7 $x_domain_left 5.3
+rect m4 -1.0 [expr {-$y_vin_outer}] [expr {$x_vdd+0.6}] [expr {-$y_vin_inner}]
+box 0.5um [on_grid [expr {$y_vdd_channel-0.1}]]um 0.5um [on_grid [expr {$y_vdd_channel-0.1}]]um
+label vf FreeSans 0.3 0 0 0 c m4
 
 # ---------------------------------------------------------------------------
 # plates and ports

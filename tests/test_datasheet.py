@@ -47,8 +47,11 @@ def tree(tmp_path):
     return build, tmp_path / "out"
 
 
-def generate(build, out, config=None):
-    argv = ["--run", RUN, "--build", str(build), "--out", str(out)]
+MISMATCH = os.path.join(CASES, "datasheet_mismatch_values.csv")
+
+
+def generate(build, out, config=None, mismatch=MISMATCH):
+    argv = ["--run", RUN, "--build", str(build), "--out", str(out), "--mismatch", mismatch]
     if config:
         argv += ["--config", config]
     return make_datasheet.main(argv)
@@ -85,13 +88,41 @@ def test_ranges_and_sources(tree):
                            "not measured", "not measured"]
     assert table_line(text, "ipk_pkdet")[2] == "schematic"
     assert table_line(text, "model_wakeup")[2] == "model"
-    assert table_line(text, "pkdet_delay_ss_cold")[5:10] == ["—", "not measured", "—", "—", "—"]
+    assert table_line(text, "pkdet_delay")[5:10] == ["not measured"] * 5
     assert table_line(text, "drv_delay_vin_low")[5] == "7.483"
     assert "(at VDD 1.62 V, VIN 3.0 V)" in table_line(text, "drv_delay_vin_low")[0]
     assert table_line(text, "drv_deadtime_pn")[5] == "8.074 to 8.081"
     headline = text.split("## 2.")[0]
     assert "| Power-down current, EN low (at ff_hot) | uA | at most 5 | not measured |" in headline
-    assert "| Peak inductor current | mA | 200 to 300 | 211.2 to 241.3 |" in headline
+    assert "| Peak inductor current, from VOUT 1.45 V | mA | 200 to 300 | 211.2 to 241.3 |" in headline
+
+
+def test_headline_peak_current_names_each_vout_and_run(tree):
+    build, out = tree
+    assert generate(build, out) == 0
+    headline = (out / "datasheet.md").read_text().split("## 2.")[0]
+    lines = [line for line in headline.splitlines() if line.startswith("| Peak inductor current")]
+    assert len(lines) == 5
+    assert "| Peak inductor current, from VOUT 0.1 V | mA | 200 to 300 | not measured |" in lines[1]
+    assert lines[2].startswith("| Peak inductor current, from VOUT 1.45 V, over mismatch "
+                               "samples (at tt) | mA | 200 to 300 | 233.2 to 237.3 |")
+    # the whole converter's mismatch run: its own window, values and run
+    start = [cell.strip() for cell in lines[3].strip("|").split("|")]
+    assert start[0] == ("Peak inductor current, from VOUT 1.45 V, over mismatch samples "
+                        "(at ss_hot and ff_cold)")
+    assert start[2:4] == ["205 to 295", "207.2 to 276.8"]
+    assert "make mismatch (benches/mismatch.toml) on commit 1a2b3c4, outside CI" in start[4]
+    low = [cell.strip() for cell in lines[4].strip("|").split("|")]
+    assert low[0].startswith("Peak inductor current, from VOUT 0.1 V")
+    assert low[3] == "226.5 to 293.2"
+
+
+def test_mismatch_values_without_run_fail(tree, capsys):
+    build, out = tree
+    case = os.path.join(CASES, "datasheet_mismatch_no_run.csv")
+    assert generate(build, out, mismatch=case) == 1
+    assert "naming its run" in capsys.readouterr().err
+    assert generate(build, out, mismatch=os.path.join(CASES, "no_such_file.csv")) == 1
 
 
 def test_mismatch_and_logic_rows(tree):

@@ -123,6 +123,60 @@ def test_deadtime_gate_that_never_switches_fails():
         measure.deadtimes(t, gp, np.zeros_like(gn), pon, non)
 
 
+def bump(t, at, height, width=1e-9):
+    """A rebound of the given height on an off gate, centred at a time."""
+    return height * np.clip(1 - np.abs(t - at) / width, 0, None)
+
+
+def np_rebound_case(heights):
+    """Two direct np hand-overs; the NMOS gate rebounds by each height 2 ns
+    after the PMOS turns on (the LX edge), and the PMOS gate by 0.05 V at
+    each pn hand-over."""
+    t, gp, gn, pon, non = handover_case([5e-9, 5e-9, 5e-9], [6e-9, 6e-9])
+    p_on = measure.crossings(t, gp, GATE, True)
+    n_on = measure.crossings(t, gn, GATE, True)
+    for when, height in zip(p_on[1:3], heights):
+        gn = gn + bump(t, when + 2e-9, height)
+    for when in n_on:
+        gp = gp + bump(t, when + 2e-9, 0.05)
+    return t, gp, gn, pon, non
+
+
+def test_offgate_known_answer():
+    t, gp, gn, pon, non = np_rebound_case([0.3, 0.3])
+    off_pn, off_np = measure.offgate_drives(t, gp, gn, pon, non)
+    assert off_np == pytest.approx([0.3, 0.3], abs=0.005)
+    assert off_pn == pytest.approx([0.05] * 3, abs=0.005)
+    # the dead times are those of the case, rebound or not
+    dead_pn, dead_np = measure.deadtimes(t, gp, gn, pon, non)
+    assert dead_np == pytest.approx([6e-9, 6e-9], abs=0.05e-9)
+
+
+def test_offgate_both_orders():
+    for heights in ([0.1, 0.4], [0.4, 0.1]):
+        t, gp, gn, pon, non = np_rebound_case(heights)
+        _, off_np = measure.offgate_drives(t, gp, gn, pon, non)
+        assert off_np == pytest.approx(heights, abs=0.005)
+
+
+def test_rebound_above_on_level_fails_the_dead_time():
+    # 0.6 V on the NMOS gate while the PMOS is on: the switch is on again
+    t, gp, gn, pon, non = np_rebound_case([0.2, 0.6])
+    with pytest.raises(measure.MeasureError, match="went back above"):
+        measure.deadtimes(t, gp, gn, pon, non)
+    with pytest.raises(measure.MeasureError, match="went back above"):
+        measure.offgate_drives(t, gp, gn, pon, non)
+
+
+def test_rebound_in_the_dead_time_fails():
+    # the outgoing PMOS gate comes back above 0.5 V before the NMOS turns on
+    t, gp, gn, pon, non = handover_case([8e-9], [])
+    p_off = measure.crossings(t, gp, GATE, False)
+    gp = gp + bump(t, p_off[0] + 3e-9, 0.6)
+    with pytest.raises(measure.MeasureError, match="went back above"):
+        measure.deadtimes(t, gp, gn, pon, non)
+
+
 # ----------------------------------------------------------------------------
 # Efficiency and stored energy
 # ----------------------------------------------------------------------------
@@ -269,6 +323,8 @@ def test_start_figures_need_three_np_edges():
                     "pon": pon, "non": non, "il": 0.25 * gp / 3.3})
     figures = measure.start_figures(vectors, 4, 3)
     assert figure(figures, "t_wake_us") == pytest.approx(0.053, abs=1e-4)
+    # an off gate's drive at each of the 4 pn and 3 np hand-overs
+    assert len([value for key, value in figures if key == "off_gate_v"]) == 7
     assert [value for key, value in figures if key == "deadtime_np_ns"] == pytest.approx([6, 7, 8], abs=0.05)
     assert [value for key, value in figures if key == "ipk_ma"] == pytest.approx([250] * 5, abs=0.5)
 

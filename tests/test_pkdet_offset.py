@@ -28,8 +28,10 @@ def header():
 def test_devices_of_the_two_blocks_only():
     found = pkdet_offset.mosfets(read("offset_netlist.spice"))
     assert [(block, name) for block, name, *_ in found] == [
-        ("pkdet_front", "xm3"), ("pkdet_front", "xm2"), ("pkdet_cmp", "xmpa")]
+        ("pkdet_front", "xm3"), ("pkdet_front", "xm2"), ("pkdet_front", "xmf_1"),
+        ("pkdet_front", "xmf_2"), ("pkdet_cmp", "xmpa")]
     assert found[1][3:] == (4.0, 1.0, 4.0)
+    assert found[2][3:] == (4.0, 1.0, 1.0)
 
 
 def test_source_in_series_with_each_gate():
@@ -60,6 +62,40 @@ def test_shares_known_answer_and_sign():
     assert by_name["xm3"][0] == pytest.approx(-5.0)
     expected = math.sqrt(sum(share ** 2 for _, share in by_name.values()))
     assert total == pytest.approx(expected)
+
+
+def test_group_of_units_known_answer():
+    table = pkdet_offset.mismatch_table(header())
+    found = pkdet_offset.mosfets(read("offset_netlist.spice"))
+    trips, base = pkdet_offset.trip_points(read("offset_trips.log"))
+    result, _ = pkdet_offset.shares(found, trips, base, table, step=0.002)
+    grouped = pkdet_offset.groups(result)
+    # each unit: +4 mA for 2 mV, 2 A/V, times 12 mV / sqrt(4) = 12 mA
+    assert grouped == [("pkdet_front", "xmf", pytest.approx(0.012 * math.sqrt(2)))]
+    assert pkdet_offset.tag("pkdet_front", "xmf") == "front_mf"
+    assert pkdet_offset.tag("pkdet_cmp", "xmpa") == "cmp_mpa"
+
+
+def test_units_agree_with_one_device_of_m():
+    # two units, each moving the trip 4 mA for 2 mV, against one m=2 device
+    # moving it 8 mA: the group's share equals the device's
+    table = pkdet_offset.mismatch_table(header())
+    units = pkdet_offset.mosfets(read("offset_netlist.spice"))
+    trips, base = pkdet_offset.trip_points(read("offset_trips.log"))
+    result, _ = pkdet_offset.shares(units, trips, base, table, step=0.002)
+    group = pkdet_offset.groups(result)[0][2]
+    single = pkdet_offset.mosfets(read("offset_netlist_m2.spice"))
+    trips, base = pkdet_offset.trip_points(read("offset_trips_m2.log"))
+    _, total = pkdet_offset.shares(single, trips, base, table, step=0.002)
+    assert group == pytest.approx(total)
+    assert group == pytest.approx(0.0169706, rel=1e-4)
+
+
+def test_device_and_group_of_one_name_fail():
+    device = ("pkdet_front", "xmf", "m", 1.0, 1.0, 1.0)
+    unit = ("pkdet_front", "xmf_1", "m", 1.0, 1.0, 1.0)
+    with pytest.raises(pkdet_offset.OffsetError):
+        pkdet_offset.groups([(device, 1.0, 0.001), (unit, 1.0, 0.001)])
 
 
 def test_missing_trip_fails():
