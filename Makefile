@@ -86,11 +86,11 @@ crossed: logic layout
 # doc/mismatch_values.csv for the datasheet
 .PHONY: mismatch
 mismatch: logic layout
-	signoff sim benches/mismatch.toml start lowvout --corner ss_hot,ff_cold \
-	    --samples 20 -j $(JOBS) --out build/mismatch
+	@status=0; signoff sim benches/mismatch.toml start lowvout --corner ss_hot,ff_cold \
+	    --samples 20 -j $(JOBS) --out build/mismatch || status=$$?; \
 	commit=$$(git describe --always --dirty) && \
 	    { echo "# written by make mismatch (benches/mismatch.toml) on commit $$commit"; \
-	      cat build/mismatch/spec/values.csv; } > doc/mismatch_values.csv
+	      cat build/mismatch/spec/values.csv; } > doc/mismatch_values.csv && exit $$status
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -2,10 +2,12 @@ blk_fbcmp_pulse: feedback comparator trip level over successive PFM pulses
 * bias block from a 1 uA IBIAS source gives NB. VREF1 0.500 V through 10 kohm.
 * FB is VOUT of the converter at 1.5 V, modelled by a bench loop (behavioral,
 * bench only): held at exactly 1.500 V for 15 us (FB/3 = VREF1, BOOST low),
-* then it falls at 3.85 mV/us (39 ohm load on 10 uF). A rising SET starts a
-* cycle: BOOST high at once, the pulse 0.1 us later adds 6 mV over 0.65 us,
-* BOOST stays high 4 clock cycles (0.125 us) after the pulse, then the cycle
-* ends; SET still high then starts the next cycle at once (direct hand-over).
+* then it falls at 3.85 mV/us (39 ohm load on 10 uF); a cycle may start from
+* 15 us on, so a SET high at balance shows as a first trip at 0 mV. A rising
+* SET starts a cycle: BOOST high at once, the pulse 0.1 us later adds 6 mV
+* over 0.65 us, BOOST stays high 4 clock cycles (0.125 us) after the pulse,
+* then the cycle ends; SET still high then starts the next cycle at once
+* (direct hand-over).
 * SET edges inside a cycle are masked, as in the logic, and counted as chatter.
 * Prints the FB level at each trip (mV from 1.5 V), the drift from the first
 * to the eighth trip, and the count of SET rising edges inside a cycle.
@@ -23,7 +25,7 @@ Rref vref_s vref 10k
 * ---- bench loop (behavioral; 1 ns state edges) ----
 * q: cycle running (0/1); tm: time in the cycle, 1 V/us
 Cq q 0 1p
-Bq 0 q I = 1m*( u(time-15.5u)*u(v(set)-0.5*v(vdd))*u(0.05-v(tm)) * (1-v(q))
+Bq 0 q I = 1m*( u(time-15u)*u(v(set)-0.5*v(vdd))*u(0.05-v(tm)) * (1-v(q))
 +      - (u(v(tm)-0.875) + u(0.5-v(q))*(1-u(v(set)-0.5*v(vdd))))*v(q) )
 Ctm tm 0 1p
 Btm 0 tm I = u(v(q)-0.5)*1u - u(0.5-v(q))*1m*v(tm)
@@ -56,6 +58,7 @@ let k = 1
 let ok = 1
 while k <= 8
   let fbk = -1
+  let tk = -1
   meas tran fbk find v(fb) when v(q)=0.5 rise=$&k from=15u
   meas tran tk when v(q)=0.5 rise=$&k from=15u
   if tk < 15u
@@ -70,7 +73,8 @@ while k <= 8
   let k = k + 1
 end
 if ok = 0
-  echo "ERROR: fewer than 8 trips"
+  echo "error: fewer than 8 trips"
+  quit 1
 end
 let drift = last - first
 echo "trip_drift_mv = $&drift"

@@ -9,7 +9,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no
 part in it and read only the requirements and the plan. Each finding below
 has a failing case worked from the plan's own numbers. The second table keeps
 the cases of a later reading of the plan, the third the review of the first
-circuit, and the fourth the review of the plan as changed after it. The last
+circuit, the fourth the review of the plan as changed after it, and the fifth
+the review of the finished circuit. The last
 column names the bench and figure, or the test, of this project that covers
 each one; a cover that is not built yet is on the pending list
 (``signoff/pending``).
@@ -287,3 +288,158 @@ gives each finding and what now covers it.
        from 20 ns after each gate edge, against each corner's VIN.
      - Rows ``decap_droop``, ``decap_overshoot``, ``decap_ringing`` on
        ``blk_drv``.
+
+6. Review of the finished circuit
+=================================
+
+A review of the macro as it stood once every row, cell and fault was built
+found the faults below, each seen in a run or read in a netlist. The table
+gives each one and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With VIN present and EN low, VDD rising over 100 us turned a switch
+       fully on for 10 to 17 us: the go gates' VDD foot conducts at one
+       thick-oxide threshold while the shifters' input pairs set their latches
+       only from 0.73 to 1.00 V of VDD (blk_drv_novdd with each latch set in
+       its switch-on state: 3.0 to 3.6 V of gate drive at every corner).
+     - Breaks "with EN low both switches are off"
+     - A VDD-good detector in the driver (``drv_vgood``, drawn in
+       ``layout/drv_vg.tcl``): a thick NMOS sense stack against an lvt load in
+       the VDD domain, a VIN-domain latch with no static current, and a default
+       that resets it with VDD absent. The go gates' feet take VDD through it,
+       from 1.23 to 1.41 V rising and down to 1.08 to 1.17 V falling. It draws
+       nothing from VIN but leakage and 0.05 to 0.33 uA from VDD.
+     - Rows ``vdd_return`` (largest gate drive over the VDD return and
+       failure, both latch states), ``vgood_margin``, ``vgood_headroom``,
+       ``vgood_vin_current`` and ``vgood_vin_current_novdd`` on
+       ``blk_drv_novdd`` at every corner; the locked ``pdown.vgs_on_max_v``
+       now also over a 10 us VDD return with VIN present and EN low, the
+       logic waking from VDD absent.
+   * - E2
+     - At the NMOS-to-PMOS hand-over LX's edge pulled the off NG back up to
+       0.45 to 0.51 V of drive, unseen by the dead-time measurement.
+     - Hides a near-miss
+     - The dead-time measurement (``benches/measure.py``, ``blk_drv``) fails
+       when the outgoing gate goes back above 0.5 V while the other switch is
+       on; the NG stage's last NMOS is three times larger (350 um), which holds
+       the off gate near 0.2 V.
+     - Rows ``off_gate`` and ``off_gate_lv`` on ``blk_drv``, ``off_gate_start``
+       on ``start``, every hand-over at every corner; tests
+       ``test_offgate_known_answer``, ``test_offgate_both_orders``,
+       ``test_rebound_above_on_level_fails_the_dead_time`` and
+       ``test_rebound_in_the_dead_time_fails``.
+   * - E3
+     - Matched unit groups written with m= share one mismatch draw: zcd's load
+       units gave a turn-off sigma of 17.8 mA at tt, and pkdet's groups made
+       its mismatch runs disagree with ``pkdet_offset``.
+     - Published figures wrong; zcd budget still missed
+     - Every matched unit in pkdet and zcd is its own instance;
+       ``pkdet_offset`` prints each unit and each group, and a test checks that
+       two units give the share of one m=2 device. The zcd turn-off spread
+       still misses its budget (README, block budgets not met).
+     - ``blk_zcd`` over 20 samples at tt; rows
+       ``ipk_pkdet_060/088/152_mismatch`` at ss_hot and ff_cold;
+       ``tests/test_pkdet_offset.py``.
+   * - E4
+     - The feedback comparator's delay was measured with BOOST high, which the
+       logic never gives at a trip from idle: from idle a 1 mV falling step
+       took 0.50 to 0.80 us against 0.3 us, and the ramp lag was 0.95 to
+       1.29 mV (about 4 mV at VOUT).
+     - An unlisted budget miss
+     - The second stage faster from idle (M6 smaller, its tail raised and paid
+       for by the reference branch); BOOST no longer used inside fbcmp, whose
+       edges made SET glitch once the stages were fast. 0.18 to 0.29 us and
+       0.33 to 0.56 mV at the five corners, idle current 1.23 to 1.46 uA.
+     - Rows ``fbcmp_delay_from_idle``, ``fbcmp_rise_delay_from_idle`` and
+       ``fbcmp_idle_current`` on ``blk_fbcmp`` (BOOST from SET through the
+       logic's own cells) at every corner; ``make crossed``.
+   * - E5
+     - The drawn driver's extracted capacitance is nominal at every corner,
+       though ss loads the kit's cap-high file and ff cap-low: scaled by the
+       kit's field-oxide factor the np dead time and PON to PG lose 0.1 to
+       0.3 ns of margin.
+     - Margins overstated
+     - ``benches/drv_capscale.py`` runs blk_drv with every capacitor of the
+       extracted driver times the corner's sw_fox_cap, read from the
+       cap-corner file that the corner loads; what signoff leaves out is a
+       'tool:' row in ``signoff/pending``.
+     - Rows ``drv_capscale_*`` at every corner, at VIN 3.6 V and at VIN 3.0 V
+       with VDD 1.62 V; ``tests/test_drv_capscale.py``.
+   * - E6
+     - The datasheet's headline peak current named no VOUT and left out the
+       low-VOUT and mismatch runs.
+     - A headline claim wrong
+     - The headline gives the peak from VOUT 1.45 V, from VOUT 0.1 V and over
+       mismatch samples, and the whole converter's mismatch run from
+       ``doc/mismatch_values.csv``, which ``make mismatch`` writes, naming its
+       commit.
+     - ``tests/test_datasheet.py``
+       (``test_headline_peak_current_names_each_vout_and_run``,
+       ``test_mismatch_values_without_run_fail``).
+   * - E7
+     - The pkdet delay row ran only at ss_cold, which read 23.0 ns, while the
+       other corners read 23 to 28 ns.
+     - A row that could not see the miss
+     - The comparator's bias, tail and load units at W1 L1, so its bias
+       settles within the ramp; the sampled bias's enable kick cancelled (E9);
+       R_S re-centred.
+     - Row ``pkdet_delay`` (12 to 25 ns) on ``blk_pkdet`` at every corner;
+       ``make crossed``.
+   * - E8
+     - Gate charge was measured with the drain static (76 and 45 pC at tt
+       against 101 and 62 pC with LX slewing); PG rose in 3.07 ns at ss_hot
+       against the 3 ns budget.
+     - A budget miss unlisted
+     - ``blk_drv_qg`` measures each gate with the drain slewing through
+       20 ohm; the PG stage's last PMOS is 340 um (was 300).
+     - ``blk_drv_qg`` at every corner; ``blk_drv`` ``pg_rise_ns``.
+   * - E9
+     - The pkdet sampled-bias "hold" is 0.87 Mohm on 0.52 pF, about one
+       on-phase, not 10 us; the enable kick relaxed through it and moved the
+       threshold.
+     - Comments wrong; the hold does not hold
+     - The comments state a 0.34 to 0.58 us follower (a true hold would take
+       40 Mohm); a 14 fF MIM from ENB takes back the kick.
+     - ``blk_pkdet``: the DC threshold against the current at PK at three
+       slopes, every corner.
+   * - E10
+     - Standby left out the current drawn from the held output through LX and
+       PGND (0.31 uA at ff_hot).
+     - A figure a little low
+     - ``standby`` adds the current that flows from the output into LX, and
+       prints it apart (``ilx_ua``).
+     - ``standby.iq_ua`` (locked standby rows).
+   * - E11
+     - The direct hand-over's asynchronous set was enabled by set_sync, which
+       changes on the same clock edge: a ZC there flipped the decision (10
+       failed checks on the earlier RTL with ZC 1 ps either side of the edge).
+     - Rare metastability, no run showed it
+     - ``set_fall``, a falling-edge copy of set_sync, enables the hand-over; a
+       ZC within one clock-to-Q of a falling edge can still shorten the set
+       pulse, with half a period to settle before the flop's next clock edge.
+     - The logic bench's case with ZC at five positions about the edge, set
+       leaving and reaching (RTL and gates, ``logic.failures``); the flow's
+       slack with one false path from set_fall to the outputs.
+   * - E12
+     - Switch on-resistance at ss_hot was quoted at a 3.3 V gate drive; at its
+       own VIN of 3.0 V the PMOS reads 0.518 ohm and the NMOS 0.326 ohm with
+       straps.
+     - Comments wrong, budgets met
+     - ``cells/pswitch.sp`` and ``cells/nswitch.sp`` give Ron at each corner's
+       own VIN; the model's block run already drives the gates at the
+       corner's VIN.
+     - The model bench's ``ron_p_ohm`` and ``ron_n_ohm`` at every corner.
+
+The same review found the 1.8 V stress row pending as out of reach without the
+records that a release needs. Four attempts are now recorded, one file each,
+in ``doc/stress_18v``; the row names the first three in its ``out_of_reach``,
+stays printed as unmet and is held by ``make release``.

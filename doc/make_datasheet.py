@@ -43,6 +43,8 @@ SOURCES = {
     "blk_drv_novdd": "extracted driver",
     "drv_capscale": "extracted driver, capacitance at the corner's factor",
     "blk_pkdet": "schematic",
+    "blk_fbcmp": "schematic",
+    "blk_fbcmp_pulse": "schematic",
     "blk_zcd": "schematic",
     "isense": "schematic",
     "model": "model",

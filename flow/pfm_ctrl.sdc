@@ -48,3 +48,10 @@ set_false_path -hold -from [get_ports {en set}]
 set_max_delay 3.0 -from [get_ports {pk zc}] -to [get_ports {pon non pken zcen}]
 set_max_delay 31.25 -ignore_clock_latency -from [get_ports {pk zc}]
 set_false_path -hold -from [get_ports {pk zc}]
+
+# direct hand-over enable
+# set_fall, the falling-edge copy of set_sync, reaches the on-phase flop's
+# set pin only while zc is high, so its path through that pin to the outputs
+# is a hand-over, timed from zc above; its recovery against the rising edge
+# stays timed.
+set_false_path -from [get_cells {set_fall*}] -to [all_outputs]

@@ -29,6 +29,9 @@ from gates_to_spice import NetlistError, parse  # noqa: E402
 STORAGE = {
     "sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),    # slave latch
     "sky130_fd_sc_hd__dfbbp_1": ("a_1429_21#", "a_1255_47#"),    # slave latch
+    # falling-edge flop: with the clock low its slave is transparent and the
+    # master holds the bit
+    "sky130_fd_sc_hd__dfrtn_1": ("a_761_289#", "a_543_47#"),     # master latch
     "sky130_fd_sc_hd__dlclkp_4": ("a_627_153#", "a_477_413#"),   # enable latch
 }
 SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dl|sdl|edf)")

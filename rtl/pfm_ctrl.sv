@@ -76,7 +76,7 @@ module pfm_ctrl (
     // ------------------------------------------------------------------------
     // Set synchroniser
     // ------------------------------------------------------------------------
-    logic set_meta, set_sync;
+    logic set_meta, set_sync, set_fall;
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
@@ -86,6 +86,21 @@ module pfm_ctrl (
             set_meta <= set;
             set_sync <= set_meta;
         end
+
+    // Falling-edge copy for the direct hand-over. set_sync changes just after
+    // the rising edge on which the on-phase flop samples its D: a ZC there
+    // gave the flop's set pin a pulse as short as the time between them, at
+    // the flop's own clock edge. This copy changes half a period away, so a
+    // ZC at a rising edge meets a steady term; a ZC within one clock-to-Q of
+    // a falling edge where the copy changes can still shorten the set pulse,
+    // and the flop then has half a period to settle before it is clocked.
+    // Every gated rising edge is followed by its falling edge, so the copy
+    // lags set_sync by half a period.
+    always_ff @(negedge gclk or negedge rst_n)
+        if (!rst_n)
+            set_fall <= 1'b0;
+        else
+            set_fall <= set_sync;
 
     // ------------------------------------------------------------------------
     // Phase state
@@ -104,7 +119,7 @@ module pfm_ctrl (
     assign zc_armed  = &off_seen;
     assign pk_fire   = (pk & pk_armed) | on_timeout;
     assign zc_fire   = (zc & zc_armed) | off_timeout;
-    assign direct    = zc & zc_armed & set_sync;
+    assign direct    = zc & zc_armed & set_fall;
     assign on_clear  = ~rst_n | pk_fire;
     assign off_clear = ~rst_n | zc_fire;
 

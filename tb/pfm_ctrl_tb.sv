@@ -547,6 +547,84 @@ module pfm_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // ZC at the rising edge where set_sync changes
+    // ------------------------------------------------------------------------
+    // Set leaves or reaches set_sync at edge E of an armed off-phase, and ZC
+    // comes 0.3 ns before E, one step before, at E, one step after and 0.3 ns
+    // after. The hand-over takes set through its falling-edge copy, steady
+    // from half a period before E to half a period after, so the decision is
+    // the same for all five and is the level set_sync held before E: set
+    // leaving, pon rises in the step non falls; set reaching, pon stays low
+    // at ZC and rises on a clock edge after it. Either way pon rises once and
+    // stays high.
+    function automatic real zc_offset(input int index);
+        case (index)
+            0:       return -0.3;
+            1:       return -STEP;
+            2:       return 0.0;
+            3:       return STEP;
+            default: return 0.3;
+        endcase
+    endfunction
+
+    task automatic case_zc_at_edge;
+        realtime started, edge_at, zc_at;
+        int      rises_before, falls_before, edges;
+        bit      leaving;
+        string   name;
+
+        for (int direction = 0; direction < 2; direction++) begin
+            leaving = direction == 0;
+            for (int index = 0; index < 5; index++) begin
+                if (leaving)
+                    name = "zc_at_edge_set_leaving";
+                else
+                    name = "zc_at_edge_set_reaching";
+                wake;
+                start_from_idle(0.5, started);
+                if (!leaving)
+                    bench_set = 1'b0;
+                take_pk(started + 4.5 * PERIOD, "pk_taken");
+                edge_at = FIRST_EDGE + (edge_index(fall_at[PON]) + 6) * PERIOD;
+                advance_to(edge_at - 1.5 * PERIOD);
+                bench_set = !leaving;
+                advance_to(edge_at + zc_offset(index));
+                zc_at        = $realtime;
+                rises_before = rises[PON];
+                falls_before = falls[PON];
+                bench_zc = 1'b1;
+                #GLITCH bench_zc = 1'b0;
+                check(non === 1'b0 && fall_at[NON] == zc_at, {name, "_off_end"},
+                      $sformatf("zc %.3f ns from the edge did not end the off-phase",
+                                zc_offset(index)));
+                if (leaving) begin
+                    check(pon === 1'b1 && rises[PON] == rises_before + 1 && rise_at[PON] == zc_at,
+                          {name, "_direct"},
+                          $sformatf("zc %.3f ns from the edge: no direct hand-over",
+                                    zc_offset(index)));
+                end else begin
+                    check(rises[PON] == rises_before, {name, "_not_direct"},
+                          $sformatf("zc %.3f ns from the edge: pon rose at zc",
+                                    zc_offset(index)));
+                    await(PON, 1'b1, 4);
+                    edges = edges_between(zc_at, rise_at[PON]);
+                    check(pon === 1'b1 && rises[PON] == rises_before + 1 && on_edge(rise_at[PON])
+                          && edges >= 1 && edges <= 3, {name, "_clocked_start"},
+                          $sformatf("zc %.3f ns from the edge: pon %0d edges after zc",
+                                    zc_offset(index), edges));
+                end
+                cycles(3);
+                check(pon === 1'b1 && rises[PON] == rises_before + 1 && falls[PON] == falls_before,
+                      {name, "_clean"},
+                      $sformatf("zc %.3f ns from the edge: pon rose %0d and fell %0d times",
+                                zc_offset(index), rises[PON] - rises_before,
+                                falls[PON] - falls_before));
+            end
+        end
+        power_down;
+    endtask
+
+    // ------------------------------------------------------------------------
     // EN falling in either phase
     // ------------------------------------------------------------------------
     task automatic case_en_falling;
@@ -749,6 +827,7 @@ module pfm_ctrl_tb;
         case_minimum_off_time;
         case_watchdogs;
         case_handovers;
+        case_zc_at_edge;
         case_en_falling;
         case_clock_gating;
 

@@ -70,6 +70,28 @@ def test_every_sequential_cell_has_one_line(tmp_path):
     assert len(re.findall(r"^\.ic ", text, re.M)) == len(flops) > 20
 
 
+def test_falling_edge_copy_clear_on_its_master_latch(tmp_path):
+    # set_fall, the falling-edge copy of set_sync, is low after the wake-up;
+    # with the clock low its bit sits in the master latch
+    text = generated(tmp_path)
+    with open(NETLIST) as handle:
+        cells, _ = parse(handle.read())
+    found = [(kind, name) for kind, name, pins in cells if pins.get("Q", "").strip() == "set_fall"]
+    assert [kind for kind, _ in found] == ["sky130_fd_sc_hd__dfrtn_1"]
+    assert stored(text, found[0][1]) == 0
+    assert re.search(r"\.a_761_289#\)=0 v\([^)]*\.a_543_47#\)=\{vdd\}$", text, re.M)
+
+
+def test_ic_polarity_of_each_latch():
+    flops = [("sky130_fd_sc_hd__dfrtn_1", "u_fall"), ("sky130_fd_sc_hd__dfrtp_1", "u_rise")]
+    text = ready_state.ic_lines(flops, {"u_fall": 1, "u_rise": 0}, "xdut")
+    assert ".ic v(xdut.xgu_fall.a_761_289#)={vdd} v(xdut.xgu_fall.a_543_47#)=0" in text
+    assert ".ic v(xdut.xgu_rise.a_1108_47#)=0 v(xdut.xgu_rise.a_1283_21#)={vdd}" in text
+    text = ready_state.ic_lines(flops, {"u_fall": 0, "u_rise": 1}, "xdut")
+    assert ".ic v(xdut.xgu_fall.a_761_289#)=0 v(xdut.xgu_fall.a_543_47#)={vdd}" in text
+    assert ".ic v(xdut.xgu_rise.a_1108_47#)={vdd} v(xdut.xgu_rise.a_1283_21#)=0" in text
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------

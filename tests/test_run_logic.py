@@ -29,6 +29,18 @@ def test_bench_failures():
     assert list(failed)[0] == "pk_blanked_cycle_and_half"
 
 
+def test_bench_zc_at_edge_failures():
+    # the direct hand-over on set_sync (before its falling-edge copy), RTL:
+    # ZC after the rising edge where set_sync changes flips the decision
+    text = case("logic_bench_zc_at_edge_set_sync.log")
+    assert run_logic.count(text, "failures") == 10
+    failed = run_logic.failed_checks(text)
+    assert failed == {"zc_at_edge_set_leaving_direct": 2, "zc_at_edge_set_leaving_clean": 2,
+                      "zc_at_edge_set_reaching_not_direct": 3,
+                      "zc_at_edge_set_reaching_clocked_start": 3}
+    assert list(failed)[0] == "zc_at_edge_set_leaving_direct"
+
+
 def test_reset_unknowns():
     # the edge-reset RTL: every output but boost unknown with EN low
     text = case("logic_reset_edge_reset.log")

@@ -13,7 +13,7 @@ microamps. The inductor (2.2 uH) and output capacitor (10 uF) are off chip.
  VIN ─┬──────────┬──────────────────┬──────────────┐
       │        decap (300 pF, 1 ohm) │ ┌──────────┐ │
       │  ┌───────┐ PG  ┌─────────┐  │ │          │ │
-      │  │       ├────►│ pswitch ├─┐└─┤ pkdet    │ │ replica and Vds loop
+      │  │ VDDok ├────►│ pswitch ├─┐└─┤ pkdet    │ │ replica and Vds loop
       │  │  drv  │     └─────────┘ │  │ ──► PK   │◄┼── VREF2
  PON ────►  LS   │                 ├─LX───────────┼─┴─ 2.2 uH ─ VOUT ─┬─ 10 uF ─┬─ 39 ohm
  NON ────►  BBM  │ NG  ┌─────────┐ │  ┌──────────┐                    │         │
@@ -32,6 +32,13 @@ still holds at that moment the next on-phase starts at once, with no clock in
 the path; otherwise both switches stay off and the clock stops. The decap
 block holds the VIN-to-PGND loop on the die at each hand-over.
 
+VIN and VDD may come up, and go down, in either order. A VDD-good detector
+inside the driver (VDDok above) holds both switch gates off, PG at VIN and NG
+at PGND, until VDD has passed the level at which the level shifters can set
+their latches, with margin, and again once VDD falls back below it; with VDD
+absent the driver's weak pulls do the same. It draws nothing from VIN but
+leakage. With EN low both switches stay off throughout.
+
 The driver is drawn (`layout/drv.tcl`, 96 x 64 um; `doc/drv_layout.png`) and
 is simulated extracted in every bench that contains it; the other blocks are
 schematics with junction areas and wire loads estimated from stated
@@ -41,8 +48,8 @@ The pins are listed in the table below.
 
 | pin | range | function |
 |---|---|---|
-| VIN | 3.0 to 3.6 V | power supply |
-| VDD | 1.62 to 1.98 V | control supply |
+| VIN | 3.0 to 3.6 V | power supply, before or after VDD |
+| VDD | 1.62 to 1.98 V | control supply; both switches are held off until it is good |
 | VSS, PGND | 0 V | quiet and power grounds |
 | LX | -0.7 V to VIN | switch node |
 | FB | 0.1 to 1.5 V | output sense, divided by 3 inside |

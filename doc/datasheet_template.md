@@ -24,6 +24,11 @@ zero-current detectors draw no bias, so the enabled standby current is a few
 microamps. With EN low every register is reset, both switches are off and the
 output floats.
 
+VIN and VDD may come up and go down in either order. A VDD-good detector in
+the gate driver holds both switches off, PG at VIN and NG at PGND, while VDD
+is below the level at which the driver's level shifters can set their
+latches, with margin, as it rises and as it falls.
+
 The headline figures are given in the table below. They come from the run
 named in section 4. Each range spans the five corners of section 4.1, unless
 its line names fewer.

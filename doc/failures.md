@@ -75,12 +75,14 @@ Each note gives what failed, its cause and its fix. Open items are also on
     under 50 ps) passes through the gate-drain capacitance before the
     opposite device conducts; no VIN-domain node is involved. Every CMOS
     node with a finite edge does this, and the row's limit equals the ff
-    corners' VDD, so it cannot be met by sizing. Three attempts on the
-    extracted driver, start at ff_cold: inverters three times stronger,
-    2.05 V (the coupling grows with them); 10 fF more on each input node,
-    2.014 V; that and 5 kohm in series with each shifter's input, 2.017 V,
-    now from the next stage's own feed-forward. None is kept (each costs
-    delay and none meets the row); the row stays open at 2.05 V.
+    corners' VDD, so it cannot be met by sizing. The first three attempts
+    left no record and were run again on the schematic driver, start at
+    ff_cold, one record each in doc/stress_18v: inverters three times
+    stronger 2.051 V, about 10 fF more on each input node 2.059 V, that and
+    5 kohm in series with each shifter's input 2.058 V, against 2.047 V with
+    no change. A fourth, thick-oxide second and third stages, read 2.093 V
+    on pairs that then touch no 1.8 V device. None is kept; the row stays
+    open at 2.05 V and names the first three records as out of reach.
 13. **Standby current 22.9 uA at ff_cold, then 21.4 uA at ss_hot, against
     15 uA (clean-clone runs), with BOOST high in the window.** Runs of the
     logic alone as kit transistors showed the wake-up count ending after 93
@@ -160,7 +162,32 @@ No failure was met.
    comparator alone at tt).** The pair and mirror give 2.0 mV sigma and the
    second stage about 1 mV. Doubling the pair's area meets it, but at the
    fixed 0.45 uA tail the 1 mV step then takes 0.67 us and the drift returns.
-   Open.
+   Open: the kept bench fbcmp_offset reads 6.6 mV at 3 sigma over 100 samples
+   at tt (2.21 mV sigma; 7.3 mV over 30), and stage 1 with the divider alone,
+   the later stages ideal, gives about 2.2 mV sigma.
+8. **A 1 mV step from idle took 0.50 to 0.80 us against 0.3 us, and the ramp
+   lag was 0.95 to 1.29 mV (E4).** The bench had measured with BOOST already
+   high, which the logic never gives at a trip from idle. From idle the
+   second stage ran at 0.14 uA and slewed its output through M6's W2 L2 gate.
+   Fix: M6 at W0.42 L0.8 and the second stage at 0.29 uA, paid for by a
+   0.07 uA reference branch of twelve units in series: 0.18 to 0.29 us and
+   0.33 to 0.56 mV at the five corners (blk_fbcmp, BOOST from SET through the
+   logic's own cells), idle current 1.23 to 1.46 uA.
+9. **SET gave 6 to 15 edges on slow ramps once the third stage's load was
+   four reference copies.** Each output edge coupled through the loads into
+   the first stage's tail bias, and a few tenths of a mV there read as a
+   1 mV input. Fix: one small load (W1 L0.8) and the first-stage tail's gate
+   filtered from its mirror (1.1 Mohm and a 0.3 pF gate capacitor): one edge
+   a crossing at every corner.
+10. **SET rose for 0.1 to 0.3 us after BOOST fell, and dropped after each
+    trip from idle.** BOOST stepped the second stage's tail from 0.29 to
+    4.3 uA and pulled its input node down by up to 47 mV; with the faster
+    stages the first stage's recovery passed to SET. A filtered boost gate
+    (1.1 and 2.2 Mohm, up to 0.5 pF) kept the glitch. Fix: fbcmp no longer
+    uses BOOST; the idle bias meets 0.3 us both ways.
+11. **blk_fbcmp_pulse printed its first trip at -1.93 mV at every corner.**
+    Its cycles could start only 0.5 us into the ramp, after the faster
+    comparator had already tripped. Fix: cycles may start from 15 us.
 
 ## pkdet
 
@@ -215,6 +242,35 @@ No failure was met.
 14. **The floor diode's gate could pass 1.8 V while disabled (C7).** Removed
     with the NMOS mirror it served; the sense loop has no 1.8 V device on a
     floating node (start prints the stress of its 1.8 V devices).
+15. **Trip delay 23 to 28 ns, over the 25 ns budget at four corners and a
+    crossing (E7).** The comparator's PMOS bias starts from VDD at each
+    enable, and its 2 uA reference slewed the gates of 17 W2 L2 units for
+    about 150 ns, as long as a 1.52 mA/ns ramp takes to reach the threshold.
+    Tried: 2 pF on VREF2 (27.1 ns, worse); the Vds pair at L1 (24.6 ns, for
+    1.4 times its offset); an 8 uA reference (22.8 to 24.0 ns, but it kicked
+    NB by 50 to 56 mV). Fix: the bias, tail and load units at W1 L1 and the
+    enable kick cancelled (note 16): 20.0 to 22.4 ns at 1.52 mA/ns at every
+    corner and crossing (blk_pkdet).
+16. **The sampled bias was not held (E9).** Its resistor is 0.87 Mohm, not 5,
+    and its MIM 0.52 pF, not 2: 0.34 to 0.58 us. The enable kick of 23 to
+    36 mV on the held node decayed during the on-phase and moved the
+    threshold by up to 7 mA. A 20 us hold would take 40 Mohm of poly, and
+    the benches that take an operating point with PKEN high need a path to
+    NB. Fix: a 14 fF MIM from ENB to the held node; it stays within 7 mV of
+    NB at the five corners, and the comments state the follower.
+17. **With every unit drawn alone a sample read 11 to 12 mA low (E3).** With
+    the m= groups split, sample 18 of the fixed seeds put the current at PK
+    at 196.8 mA (0.60 mA/ns, ss_hot): pkdet_offset's slopes times that
+    sample's drawn shifts give -11.1 mA, with the Vds pair, a sink and the
+    comparator mirror each about 2.5 sigma one way. Fix: R_S at l=13.34
+    (was 14.08): 201.8 mA.
+18. **The peak-current window is used to within 2 mA at both ends.** After
+    note 17 the lowest block sample is 201.8 mA (blk_pkdet, ss_hot,
+    0.60 mA/ns) and the whole converter's highest, over 20 samples from VOUT
+    0.1 V at ff_cold, 298.8 mA (make mismatch on commit fe478df), so its own
+    rows, held 5 mA inside the window, miss at ff_cold (5 pulses above
+    295 mA). Moving R_S trades one end for the other. Open; a term set by
+    VIN - VOUT that cancels slope times delay would narrow it.
 ## zcd
 
 1. **Tripped at -6 mV, and turned the NMOS off at +22 mA at 0.1 mA/ns.** The
@@ -246,6 +302,10 @@ No failure was met.
 10. **The turn-off point spreads 13 to 18 mA sigma over mismatch (blk_zcd,
     20 samples at tt).** The matched PMOS loads and input pair set it. No
     row reads it; open against the +20 to -10 mA budget.
+11. **That spread was drawn with one offset for each m= group (E3).** As
+    separate instances it reads -18.9 to +15.8 mA at 0.68 mA/ns (sigma
+    8.8 mA) and -1.4 to +32.4 mA at 0.1 mA/ns (sigma 8.7 mA), 3 and 6 of 20
+    samples outside +20 to -10 mA (blk_zcd, 20 samples at tt). Still open.
 
 ## drv
 
@@ -291,6 +351,55 @@ No failure was met.
     and two L20: on the extracted driver (blk_drv, five corners) PON to PG
     9.0 ns at ss_hot with VIN 3.0 V and the np dead time 2.3 ns at ff_cold
     with VIN 3.6 V, its other end (at least 2 ns).
+13. **With VIN present and EN low, VDD returning over 100 us turned a switch
+    fully on (blk_drv_novdd, every corner).** With a shifter's latch in its
+    switch-on state, its go gate's VDD foot conducted once VDD passed one
+    thick-oxide threshold, while the input pair could set the latch back only
+    from 0.73 V (ff_hot) to 1.00 V (ss_cold): 3.0 to 3.6 V of gate drive for
+    about 15 us. The whole circuit's pdown, with its VDD-return phase, read
+    under 1 uV on the old driver, because its VIN ramp left both latches off;
+    only the bench that sets each latch first shows the fault. Fix: a VDD-good
+    detector (drv_vgood) switches VDD onto the feet only from 1.23 to 1.41 V
+    and takes it off below 1.08 to 1.17 V.
+14. **The detector's first load turned on after its sense stack.** A thin
+    PMOS load needs about 1 V of VDD before it carries 10 nA, so at 0.8 V the
+    thick sense stack already held the sense node low and the detector read
+    good. Loads of thin PMOS, and stacks with a diode under or over the sense
+    device, gave trips of 0.9 to 1.8 V with 0.3 to 0.6 V between ff_hot and
+    ss_cold. Fix: twelve lvt PMOS units against six thick NMOS units, all
+    W0.42 L20, which trip in moderate inversion at 1.13 to 1.28 V with
+    0.15 V between the corners, at 0.1 to 0.2 uA from VDD.
+15. **The detector's VIN latch did not reset until 0.84 V at ss, -30 C and
+    VIN 3.6 V (make crossed on the extracted driver).** Its NMOS (W1) needed
+    1.16 V of gate to beat the latch PMOS (W0.42 L2) at VIN 3.6 V, above the
+    falling threshold on its gate; the schematic had passed by 10 mV.
+    Fix: PMOS L8 and NMOS W4, which flip with 0.92 to 0.97 V; the falling
+    threshold is now 1.12 V there.
+16. **The off NG rebounded to 0.51 V of drive at ff_hot (E2).** At each
+    NMOS-to-PMOS hand-over LX rises about 4 V in 0.5 ns and the array's
+    gate-drain capacitance pulls NG up through the last stage's 110 um NMOS;
+    the dead-time measurement took only each gate's first crossing and never
+    saw it. A clamp on NG driven by the PG stage's input held it at 0.35 V
+    with 80 um and 0.21 V with 240 um. Fix: the last NG stage's NMOS at
+    350 um, which loads no node of the PG side: 0.20 V at ff_hot, and the
+    measurement fails on any rebound above 0.5 V.
+17. **The PG edge took 3.07 ns at ss_hot against 3 ns (E8).** The gate
+    charge had been measured with the drain static (76 pC at tt), while the
+    slewing drain takes 101 pC. Fix: the last PG stage's PMOS 340 um (was
+    300) and its driver's NMOS 40 um (was 30): 2.72 ns.
+18. **Dead-time and delay margins were read on nominal wire capacitance
+    (E5).** signoff gives the extraction's capacitors their nominal values at
+    every corner. Scaled by the kit's field-oxide factor (1.19 at ss, 0.81 at
+    ff) the np dead time at ff_cold and PON to PG at ss_hot lose 0.1 to 0.3 ns.
+    Fix: the drv_capscale bench and its rows at every corner; every row is
+    met.
+19. **A drawn cell moved by one hundredth of its intended offset.** Magic
+    read the bare -1 of `getcell ... parent -1 0` in lambda, so the detector
+    sat at x = -0.01 um. Fix: `-1um`.
+20. **make layout kept a stale driver.** The GDS rule depended on
+    layout/drv.tcl only, so a change in layout/drv_vg.tcl, which it sources,
+    rebuilt nothing and signoff's LVS failed on the old latch. Fix: both
+    scripts are prerequisites.
 
 ## logic
 
@@ -306,6 +415,16 @@ No failure was met.
    16.05 us) where 2 and 16 us are the most (logic bench).** Each time-out
    registers two edges after its count. Fix: counts of 62 and 510; the
    bench now holds each watchdog within 61 to 64 and 509 to 512 cycles.
+3. **The direct hand-over's decision flipped for a ZC 1 ps either side of the
+   rising edge where set_sync changed (logic bench, ZC at the edge: 10
+   failed checks on the earlier RTL; E11).** set_sync, updated on that
+   edge, enabled the on-phase flop's asynchronous set, so a ZC there gave
+   the set pin a pulse as short as their separation, at the flop's own clock
+   edge. Fix: set_fall, a falling-edge copy of set_sync, enables the
+   hand-over; a ZC within one clock-to-Q of a falling edge can still shorten
+   the set pulse, and the flop then has half a period to settle before its
+   next clock edge. The flow needs one false path, from set_fall to the
+   outputs, whose recovery at the on-phase flop stays timed.
 
 ## model
 
