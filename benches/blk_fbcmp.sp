@@ -129,8 +129,28 @@ meas tran trampi when v(set)=half rise=1 from=70u to=80u
 meas tran fb_ati find v(fb) when v(set)=half rise=1 from=70u to=80u
 meas tran tramp when v(set)=half rise=1 from=90u to=100u
 meas tran fb_at find v(fb) when v(set)=half rise=1 from=90u to=100u
-let late = (tf < 30u) + (tr < 35u) + (tfi < 50u) + (tbi < 50u) + (tri < 52u)
-let late = late + (trampi < 70u) + (tramp < 90u)
+let late = 0
+if tf < 30e-6
+  let late = 1
+end
+if tr < 35e-6
+  let late = 1
+end
+if tfi < 50e-6
+  let late = 1
+end
+if tbi < 50e-6
+  let late = 1
+end
+if tri < 52e-6
+  let late = 1
+end
+if trampi < 70e-6
+  let late = 1
+end
+if tramp < 90e-6
+  let late = 1
+end
 if late > 0
   echo "error: SET or BOOST did not answer a step or ramp inside its window"
   quit 1

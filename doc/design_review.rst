@@ -352,16 +352,18 @@ gives each one and what now covers it.
    * - E4
      - The feedback comparator's delay was measured with BOOST high, which the
        logic never gives at a trip from idle: from idle a 1 mV falling step
-       took 0.50 to 0.80 us against 0.3 us, and the ramp lag was 0.95 to
-       1.29 mV (about 4 mV at VOUT).
+       takes 0.51 to 0.79 us against 0.3 us, and the ramp lag is 0.97 to
+       1.28 mV at FB/3.
      - An unlisted budget miss
-     - The second stage faster from idle (M6 smaller, its tail raised and paid
-       for by the reference branch); BOOST no longer used inside fbcmp, whose
-       edges made SET glitch once the stages were fast. 0.18 to 0.29 us and
-       0.33 to 0.56 mV at the five corners, idle current 1.23 to 1.46 uA.
-     - Rows ``fbcmp_delay_from_idle``, ``fbcmp_rise_delay_from_idle`` and
-       ``fbcmp_idle_current`` on ``blk_fbcmp`` (BOOST from SET through the
-       logic's own cells) at every corner; ``make crossed``.
+     - ``blk_fbcmp`` now measures from idle, BOOST coming from SET through the
+       logic's own cells, beside the boosted case. A faster comparator met
+       0.3 us at no standby cost but raised SET for up to 4.9 us after ACT at
+       wake-up with VOUT above target (ss_cold), past the logic's 4 us wait,
+       and was not kept. The miss is listed: 2.9 to 3.8 mV of extra
+       undershoot at VOUT.
+     - ``blk_fbcmp`` (from-idle and boosted figures, five corners; row
+       ``fbcmp_idle_current``); README, block budgets not met;
+       doc/failures.md, fbcmp 8.
    * - E5
      - The drawn driver's extracted capacitance is nominal at every corner,
        though ss loads the kit's cap-high file and ff cap-low: scaled by the

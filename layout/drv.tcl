@@ -58,11 +58,12 @@ proc pin {name layer x y} {
 # (the ring gets metal1 on its left and right sides only: with two sides that
 # meet, the generator draws overlapping contact arrays at the corner)
 # ---------------------------------------------------------------------------
-proc device {name type w l nf cx cy nets} {
+proc device {name type w l nf cx cy nets {sides 1}} {
     global dev
     box 0 0 0 0
+    set side_via [expr {$sides ? 100 : 0}]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 \
-        viagl 100 viagr 100 viagt 0 viagb 0
+        viagl $side_via viagr $side_via viagt 0 viagb 0
     set bbox [cellname property [instance list celldef $name] FIXED_BBOX]
     set half_width [expr {-[lindex $bbox 0]*0.005}]
     set half_height [expr {-[lindex $bbox 1]*0.005}]
@@ -78,9 +79,13 @@ proc device {name type w l nf cx cy nets} {
         half_width $half_width half_height $half_height pitch [expr {$l+0.29}] nets $nets \
         pad_gap [expr {[string index $type 0] eq "p" ? 0.205 : 0.16}] \
         pad_half [expr {max($l/2.0-0.02, 0.145)}]]
-    # ring sides 0.32 um wide, so that vias and straps on them leave no notch
-    foreach x [list [ring_left $name] [ring_right $name]] {
-        rect m1 [expr {$x-0.16}] [ring_bottom $name] [expr {$x+0.16}] [ring_top $name]
+    # ring sides 0.32 um wide, so that vias and straps on them leave no notch;
+    # with sides 0 (rows of a stack, whose rings overlap) the ring's sides get
+    # no contacts, since two rows' contacts would meet at the shared corners
+    if {$sides} {
+        foreach x [list [ring_left $name] [ring_right $name]] {
+            rect m1 [expr {$x-0.16}] [ring_bottom $name] [expr {$x+0.16}] [ring_top $name]
+        }
     }
     # thin-oxide gate pads are under the metal1 minimum area: grow them outwards
     if {[string first 01v8 $type] >= 0} {

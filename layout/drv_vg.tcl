@@ -13,35 +13,6 @@
 
 load drv_vg -silent
 
-# a row of a stack: as device, but with no contacts on its ring's sides;
-# the rings of a stack overlap, and two rows' contacts would meet at the
-# shared corners (mcon.2), so each side of the stack gets one strip
-proc vg_stacked {name type w l cx cy nets} {
-    global dev
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 1 \
-        viagl 0 viagr 0 viagt 0 viagb 0
-    set bbox [cellname property [instance list celldef $name] FIXED_BBOX]
-    set half_width [expr {-[lindex $bbox 0]*0.005}]
-    set half_height [expr {-[lindex $bbox 1]*0.005}]
-    if {abs($half_width - [ring_half_width $type $l 1]) > 0.003} {
-        error "$name: ring half width $half_width"
-    }
-    select cell $name
-    set dx [on_grid [expr {$cx-$half_width}]]; set dy [on_grid [expr {$cy-$half_height}]]
-    if {$dx >= 0} {move e ${dx}um} else {move w [on_grid [expr {-$dx}]]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [on_grid [expr {-$dy}]]um}
-    select clear
-    set dev($name) [dict create type $type w $w l $l nf 1 cx $cx cy $cy \
-        half_width $half_width half_height $half_height pitch [expr {$l+0.29}] nets $nets \
-        pad_gap [expr {[string index $type 0] eq "p" ? 0.205 : 0.16}] \
-        pad_half [expr {max($l/2.0-0.02, 0.145)}]]
-    if {[string first 01v8 $type] >= 0} {
-        set x1 [expr {[gate_x $name 0]-0.145}]; set x2 [expr {[gate_x $name 0]+0.145}]
-        lassign [pad_rows $name t] y1 y2; rect m1 $x1 $y1 $x2 [expr {$y2+0.12}]
-        lassign [pad_rows $name b] y1 y2; rect m1 $x1 [expr {$y1-0.12}] $x2 $y2
-    }
-}
 # contact strip and metal1 down both sides of a stack
 proc vg_stack_sides {first last} {
     set y1 [ring_bottom $last]; set y2 [ring_top $first]
@@ -63,7 +34,7 @@ proc vg_stack {tag type n cx y_top prefix first last s0} {
         } else {
             set nets [list $above $below]
         }
-        vg_stacked $tag$k $type 0.42 20 $cx [expr {$y_top - (2*$k-1)*$half}] $nets
+        device $tag$k $type 0.42 20 1 $cx [expr {$y_top - (2*$k-1)*$half}] $nets 0
     }
     for {set k 1} {$k < $n} {incr k} {
         vg_join $tag$k $tag[expr {$k+1}] [stripe_x $tag$k [expr {$k % 2 ? $s0 : 1-$s0}]]

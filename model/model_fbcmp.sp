@@ -9,8 +9,8 @@ model_fbcmp: feedback comparator trip points and delays for the model
 * them: ACT up 0.5 us, 1 mV below the idle trip at 6 us (SET rises, BOOST
 * low), 1 mV above at 7 us; BOOST up 7.5 us, 1 mV below the boosted trip at
 * 8 us (SET rises, BOOST high), 1 mV above at 9 us (SET falls).
-* The comparator no longer uses BOOST (cells/fbcmp.sp), so the boosted and
-* idle figures come out alike; the deck keeps both for the model's states.
+* BOOST rises here with SET low: raised with SET high and FB/3 1 mV below the
+* trip, it drops SET for about 0.18 us, 0.33 us later (tt, ss_hot).
 
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST

@@ -162,32 +162,29 @@ No failure was met.
    comparator alone at tt).** The pair and mirror give 2.0 mV sigma and the
    second stage about 1 mV. Doubling the pair's area meets it, but at the
    fixed 0.45 uA tail the 1 mV step then takes 0.67 us and the drift returns.
-   Open: the kept bench fbcmp_offset reads 6.6 mV at 3 sigma over 100 samples
-   at tt (2.21 mV sigma; 7.3 mV over 30), and stage 1 with the divider alone,
-   the later stages ideal, gives about 2.2 mV sigma.
-8. **A 1 mV step from idle took 0.50 to 0.80 us against 0.3 us, and the ramp
-   lag was 0.95 to 1.29 mV (E4).** The bench had measured with BOOST already
-   high, which the logic never gives at a trip from idle. From idle the
-   second stage ran at 0.14 uA and slewed its output through M6's W2 L2 gate.
-   Fix: M6 at W0.42 L0.8 and the second stage at 0.29 uA, paid for by a
-   0.07 uA reference branch of twelve units in series: 0.18 to 0.29 us and
-   0.33 to 0.56 mV at the five corners (blk_fbcmp, BOOST from SET through the
-   logic's own cells), idle current 1.23 to 1.46 uA.
-9. **SET gave 6 to 15 edges on slow ramps once the third stage's load was
-   four reference copies.** Each output edge coupled through the loads into
-   the first stage's tail bias, and a few tenths of a mV there read as a
-   1 mV input. Fix: one small load (W1 L0.8) and the first-stage tail's gate
-   filtered from its mirror (1.1 Mohm and a 0.3 pF gate capacitor): one edge
-   a crossing at every corner.
-10. **SET rose for 0.1 to 0.3 us after BOOST fell, and dropped after each
-    trip from idle.** BOOST stepped the second stage's tail from 0.29 to
-    4.3 uA and pulled its input node down by up to 47 mV; with the faster
-    stages the first stage's recovery passed to SET. A filtered boost gate
-    (1.1 and 2.2 Mohm, up to 0.5 pF) kept the glitch. Fix: fbcmp no longer
-    uses BOOST; the idle bias meets 0.3 us both ways.
-11. **blk_fbcmp_pulse printed its first trip at -1.93 mV at every corner.**
-    Its cycles could start only 0.5 us into the ramp, after the faster
-    comparator had already tripped. Fix: cycles may start from 15 us.
+   Open: the kept bench fbcmp_offset reads 6.3 mV at 3 sigma over 100
+   samples at tt (2.1 mV sigma).
+8. **From idle a 1 mV step took 0.51 to 0.79 us against 0.3 us, and the ramp
+   lag was 0.97 to 1.28 mV (E4; blk_fbcmp with BOOST from SET through the
+   logic's own cells).** The bench had measured only with BOOST already high
+   (0.16 to 0.24 us), which the logic never gives at a trip from idle: from
+   idle the second stage runs at 0.14 uA and slews its output through M6's
+   gate. A faster comparator was tried: the second stage at 0.29 uA paid for
+   by a 0.07 uA reference, M6 small, BOOST unused (its edges made SET glitch
+   once the stages were fast), a filtered first-stage tail against chatter.
+   It met 0.3 us (0.18 to 0.29 us) at no cost in standby, but at wake-up
+   with VOUT above target SET went high until 3.7 to 4.9 us after ACT rose
+   (ss_cold the latest): the 0.07 uA reference took about 3 us to pull the
+   bias gates down, and the second stage came up before the first. The logic
+   takes SET 4 us after EN, so the wake-up would start a pulse that VOUT did
+   not ask for. A kick from ACT's inverse through a MIM onto the filtered
+   bias, and the second stage on the filtered node, still left 4.4 us at
+   ss_cold. Not kept; open. The lag from idle costs 2.9 to 3.8 mV of extra
+   undershoot at VOUT on the loop's 3.85 mV/us slope.
+9. **blk_fbcmp voided its own run.** A window check summed comparisons in a
+   let, which ngspice rejects, and a measure that looks for SET dropping
+   after a trip fails where it does not drop. Fix: the check as if
+   statements, and those measures listed as expected to fail.
 
 ## pkdet
 
