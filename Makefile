@@ -73,7 +73,7 @@ bench: logic
 
 # block benches at the crossed corners, outside CI; figures in build/crossed
 CROSSED         := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_lv_hv
-CROSSED_BENCHES := blk_bias blk_fbcmp blk_fbcmp_pulse blk_zcd blk_pkdet blk_drv isense
+CROSSED_BENCHES := blk_bias blk_fbcmp blk_fbcmp_pulse blk_zcd blk_pkdet blk_drv blk_drv_novdd isense
 JOBS            ?= 3
 
 .PHONY: crossed

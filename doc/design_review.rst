@@ -367,8 +367,8 @@ gives each one and what now covers it.
    * - E5
      - The drawn driver's extracted capacitance is nominal at every corner,
        though ss loads the kit's cap-high file and ff cap-low: scaled by the
-       kit's field-oxide factor the np dead time and PON to PG lose 0.1 to
-       0.3 ns of margin.
+       kit's field-oxide factor the np dead time at ff_cold falls by 0.13 ns
+       and the pn dead time and PON to PG at ss_hot grow by 0.8 and 0.3 ns.
      - Margins overstated
      - ``benches/drv_capscale.py`` runs blk_drv with every capacitor of the
        extracted driver times the corner's sw_fox_cap, read from the

@@ -387,9 +387,10 @@ No failure was met.
 18. **Dead-time and delay margins were read on nominal wire capacitance
     (E5).** signoff gives the extraction's capacitors their nominal values at
     every corner. Scaled by the kit's field-oxide factor (1.19 at ss, 0.81 at
-    ff) the np dead time at ff_cold and PON to PG at ss_hot lose 0.1 to 0.3 ns.
-    Fix: the drv_capscale bench and its rows at every corner; every row is
-    met.
+    ff) the np dead time at ff_cold falls from 2.37 to 2.24 ns, and the pn
+    dead time and PON to PG at ss_hot grow from 13.2 to 14.0 ns and from
+    8.0 to 8.3 ns. Fix: the drv_capscale bench and its rows at every corner;
+    every row is met.
 19. **A drawn cell moved by one hundredth of its intended offset.** Magic
     read the bare -1 of `getcell ... parent -1 0` in lambda, so the detector
     sat at x = -0.01 um. Fix: `-1um`.
