@@ -440,6 +440,12 @@ gives each one and what now covers it.
        own VIN; the model's block run already drives the gates at the
        corner's VIN.
      - The model bench's ``ron_p_ohm`` and ``ron_n_ohm`` at every corner.
+   * - E13
+     - The references' source resistance was unnamed; PKEN's kick on VREF2
+       decays through it, so a larger one raises the peak threshold.
+     - Condition unstated
+     - Datasheet and README: at most 10 kohm.
+     - Every transient bench drives both through 10 kohm.
 
 The same review found the 1.8 V stress row pending as out of reach without the
 records that a release needs. Four attempts are now recorded, one file each,

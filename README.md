@@ -54,8 +54,8 @@ The pins are listed in the table below.
 | VSS, PGND | 0 V | quiet and power grounds |
 | LX | -0.7 V to VIN | switch node |
 | FB | 0.1 to 1.5 V | output sense, divided by 3 inside |
-| VREF1 | 0.500 V | output target / 3 |
-| VREF2 | 0.400 V | peak-current threshold |
+| VREF1 | 0.500 V, from a source of at most 10 kohm | output target / 3 |
+| VREF2 | 0.400 V, from a source of at most 10 kohm | peak-current threshold |
 | IBIAS | 1 uA sunk | bias reference |
 | EN, CLK | VDD logic, 32 MHz | enable and control clock |
 

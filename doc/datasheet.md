@@ -78,8 +78,8 @@ The macro's pins are listed in the table below.
 | VSS, PGND | 0 V | quiet and power grounds |
 | LX | -0.7 V to VIN | switch node |
 | FB | 0.1 to 1.5 V | output sense, divided by 3 inside |
-| VREF1 | 0.500 V | output target / 3 |
-| VREF2 | 0.400 V | peak-current threshold |
+| VREF1 | 0.500 V, from a source of at most 10 kohm | output target / 3 |
+| VREF2 | 0.400 V, from a source of at most 10 kohm | peak-current threshold |
 | IBIAS | 1 uA sunk | bias reference |
 | EN, CLK | VDD logic, 32 MHz | enable and control clock |
 
@@ -110,6 +110,7 @@ values are those of the tt corner.
 | bias current sunk at IBIAS | | 1 | | uA |
 | VREF1 (output target / 3) | | 0.500 | | V |
 | VREF2 (peak-current threshold) | | 0.400 | | V |
+| VREF1 and VREF2 source resistance | | | 10 | kohm |
 
 ## 4. Electrical characteristics
 

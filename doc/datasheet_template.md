@@ -78,6 +78,7 @@ values are those of the tt corner.
 | bias current sunk at IBIAS | | 1 | | uA |
 | VREF1 (output target / 3) | | 0.500 | | V |
 | VREF2 (peak-current threshold) | | 0.400 | | V |
+| VREF1 and VREF2 source resistance | | | 10 | kohm |
 
 ## 4. Electrical characteristics
 
