@@ -372,8 +372,8 @@ gives each one and what now covers it.
      - Margins overstated
      - ``benches/drv_capscale.py`` runs blk_drv with every capacitor of the
        extracted driver times the corner's sw_fox_cap, read from the
-       cap-corner file that the corner loads; what signoff leaves out is a
-       'tool:' row in ``signoff/pending``.
+       cap-corner file that the corner loads, since signoff simulates the
+       extraction at its nominal capacitance at every corner.
      - Rows ``drv_capscale_*`` at every corner, at VIN 3.6 V and at VIN 3.0 V
        with VDD 1.62 V; ``tests/test_drv_capscale.py``.
    * - E6
